@@ -1,0 +1,65 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
+
+CELLS := coupling_cap clamp_ota clamp_cmfb clamp_switch chroma_filter \
+         sync_slicer undershoot_detector key_timing bias_gen
+
+# port order of every leaf cell, checked against the netlist
+PORTS_coupling_cap        := CVBS GSENSE OUTP OUTN VSS
+PORTS_clamp_switch        := OUTP OUTN OAP OAN KEY KEYB VDD VSS
+PORTS_clamp_ota           := OAP OAN INP INN VTP VTN CMC IBIAS VDD VSS
+PORTS_clamp_cmfb          := OAP OAN VCM CMC IBIAS VDD VSS
+PORTS_chroma_filter       := OUTP OUTN FP FN VSS
+PORTS_sync_slicer         := FP FN VTP VTN SYNC IBIAS VDD VSS
+PORTS_undershoot_detector := FP FN VTP VTN UNDER IBIAS VDD VSS
+PORTS_key_timing          := SYNC UNDER KEY KEYB CSYNC IBIAS VDD VSS
+PORTS_bias_gen            := IB_OTA IB_CMFB IB_SLICE IB_UND IB_KEY VDD VSS
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: all setup netlists corners test channel check clean
+all: netlists corners
+
+# python packages of the measurements and tests
+setup:
+	python3 -m pip install --quiet -r requirements.txt
+	@mkdir -p $(HOME)/.xschem
+	@for tool in ngspice xschem signoff; do \
+	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+
+netlists: $(NETLISTS)
+
+# xschem needs ~/.xschem to exist, and an in-memory undo when runs overlap
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* $(PORTS_$*)$$' $@ || \
+	    { echo "$@: ports differ from: $(PORTS_$*)"; rm -f $@; exit 1; }
+	@! grep -qi 'missing\|error' $@ || { echo "$@: xschem reported a problem"; rm -f $@; exit 1; }
+
+# model headers for block benches run by plain ngspice
+corners: $(CORNERS:%=build/corners/%.spice)
+
+build/corners/%.spice: tools/corner_header.sh
+	@mkdir -p build/corners
+	sh tools/corner_header.sh $(COMBINED) $* > $@
+
+test: setup netlists
+	python3 -m pytest -q tests
+
+# whole channel at typical, figures on the terminal
+channel: setup netlists
+	signoff sim signoff/sync_clamp.toml channel --corner tt
+
+# the project's test command: own tests, then the sign-off of every configuration
+check: test
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

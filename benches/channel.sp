@@ -1,0 +1,25 @@
+whole channel from near lock, four lines of a staircase with burst and a blue bar
+
+.include $ROOT/spice/clamp_core.spice
+.include $ROOT/spice/sync_clamp.spice
+.include $ROOT/benches/common/video.spice
+.include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/save.spice
+
+vsupply vdd_o 0 {vdd}
+xvideo cvbs_o sync video_source t0=2u stair=1 bar_luma=0.08 bar_chroma=0.313
+
+* locked blanking level, timers at rest
+.ic v(outp)=1.11 v(outn)=1.35
+.include $ROOT/benches/common/rest.spice
+
+.options reltol=1e-4 method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 10n 258u 0 20n
+wrdata channel.txt v(sync) v(cvbs_o) v(outp) v(outn) v(xdut.key) v(csync) v(vdd) i(vsupply) v(vtp_o) v(vtn_o) v(vcm_o)
+.endc
+.end

@@ -1,0 +1,25 @@
+whole IP from power-up into a full-white field, six lines
+
+.include $ROOT/spice/clamp_core.spice
+.include $ROOT/spice/sync_clamp.spice
+.include $ROOT/benches/common/video.spice
+.include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/save.spice
+
+* supply ramp over 5 us, every node discharged
+vsupply vdd_o 0 pwl(0 0 5u {vdd})
+
+* white from the start until the front porch of the first line
+xvideo cvbs_line sync video_source t0=20u level=0.7
+vwhite cvbs_o cvbs_line pwl(0 0.7 17.6u 0.7 17.8u 0)
+
+.options reltol=1e-4 method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 10n 402u 0 20n uic
+wrdata lockin.txt v(sync) v(cvbs_o) v(outp) v(outn) v(xdut.key) v(csync) v(vdd) i(vsupply) v(vtp_o) v(vtn_o) v(vcm_o)
+.endc
+.end

@@ -1,0 +1,200 @@
+"""Measurements on the waveforms of the clamp benches."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+@dataclass
+class Sync:
+    lead50: float
+    trail10: float
+    trail50: float
+
+
+@dataclass
+class Pulse:
+    start: float
+    end: float
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: no data")
+    header = lines[0].split()
+    missing = [name for name in ["time", *names] if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not finite")
+
+    time = data[:, header.index("time")]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return {name: data[:, header.index(name)] for name in ["time", *names]}
+
+
+def crossings(t, v, level, direction):
+    """Times at which v crosses level, rising or falling, by linear interpolation."""
+    if direction not in ("rise", "fall"):
+        raise ValueError(direction)
+    above = v > level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def pulses(t, v, level, low=False):
+    """Intervals where v is above level (or below it, with low); one cut by the run's end ends there."""
+    if low:
+        v, level = -v, -level
+    starts = list(crossings(t, v, level, "rise"))
+    ends = list(crossings(t, v, level, "fall"))
+    if v[0] > level:
+        starts.insert(0, t[0])
+    if v[-1] > level:
+        ends.append(t[-1])
+    return [Pulse(start, end) for start, end in zip(starts, ends)]
+
+
+def syncs(t, sync):
+    """Sync pulses of the source's sync component, which is 0 at blanking and -amplitude at the tip."""
+    amplitude = -np.min(sync)
+    if amplitude <= 0:
+        raise MeasurementError("the sync component never falls")
+    leads = crossings(t, sync, -0.5 * amplitude, "fall")
+    found = []
+    for lead in leads:
+        trail10 = crossings(t, sync, -0.9 * amplitude, "rise")
+        trail50 = crossings(t, sync, -0.5 * amplitude, "rise")
+        trail10 = trail10[trail10 > lead]
+        trail50 = trail50[trail50 > lead]
+        if len(trail50):
+            found.append(Sync(lead, trail10[0], trail50[0]))
+    return found
+
+
+def overlaps(pulse, start, end):
+    return pulse.start < end and pulse.end > start
+
+
+def key_faults(sync_list, keys, first):
+    """Key faults of the syncs from index first on, and of the key pulses from that sync on.
+
+    Each sync needs exactly one key pulse overlapping it, which starts after the leading
+    edge's 50% point and ends before the trailing edge's 10% point. A key pulse that
+    overlaps no sync is a fault too.
+    """
+    if first >= len(sync_list):
+        raise MeasurementError(f"no sync from index {first} on")
+    counted = sync_list[first:]
+    faults = []
+    for sync in counted:
+        touching = [key for key in keys if overlaps(key, sync.lead50, sync.trail50)]
+        inside = [key for key in touching if key.start >= sync.lead50 and key.end <= sync.trail10]
+        if len(touching) != 1 or len(inside) != 1:
+            faults.append(("sync", sync.lead50))
+    for key in keys:
+        if key.start < counted[0].lead50:
+            continue
+        if not any(overlaps(key, sync.lead50, sync.trail50) for sync in sync_list):
+            faults.append(("stray key", key.start))
+    return faults
+
+
+def csync_faults(sync_list, csync_low, first, tolerance=300e-9):
+    """CSYNC pulses missing, doubled, or more than tolerance off either input edge."""
+    counted = sync_list[first:]
+    faults = []
+    for sync in counted:
+        near = [p for p in csync_low if overlaps(p, sync.lead50 - tolerance, sync.trail50 + tolerance)]
+        if len(near) != 1:
+            faults.append(("csync count", sync.lead50))
+        elif abs(near[0].start - sync.lead50) > tolerance or abs(near[0].end - sync.trail50) > tolerance:
+            faults.append(("csync edge", sync.lead50))
+    for pulse in csync_low:
+        if pulse.start < counted[0].lead50 - tolerance:
+            continue
+        if not any(overlaps(pulse, s.lead50 - tolerance, s.trail50 + tolerance) for s in sync_list):
+            faults.append(("stray csync", pulse.start))
+    return faults
+
+
+def window_mean(t, v, start, end):
+    """Time-weighted mean of v over [start, end]."""
+    if not t[0] <= start < end <= t[-1]:
+        raise MeasurementError(f"window {start:.3e} to {end:.3e} lies outside the run")
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.interp(times, t, v)
+    return np.trapezoid(values, times) / (end - start)
+
+
+@dataclass
+class Held:
+    tip: float
+    common_mode: float
+    gain: float
+
+
+def held_at_tip(t, d, cm, source, sync, porch, flat, tip_window):
+    """Held differential level and common mode of one line, referred to the sync tip.
+
+    Both flat windows and the tip window are (start, end) in absolute time. The coupling
+    gain k comes from the porch and the flat level of the same line, and the tip level is
+    the porch level less k times the source's own sync amplitude.
+    """
+    source_porch = window_mean(t, source, *porch)
+    source_flat = window_mean(t, source, *flat)
+    source_step = source_flat - source_porch
+    if abs(source_step) < 0.1:
+        raise MeasurementError("porch and flat level of the source are not 0.1 V apart")
+    amplitude = source_porch - window_mean(t, source, *tip_window)
+    if amplitude <= 0:
+        raise MeasurementError("the source's sync tip is not below its porch")
+
+    def at_tip(signal):
+        porch_level = window_mean(t, signal, *porch)
+        slope = (window_mean(t, signal, *flat) - porch_level) / source_step
+        return porch_level - slope * amplitude, slope
+
+    tip, gain = at_tip(d)
+    common_mode, _ = at_tip(cm)
+    return Held(tip, common_mode, gain)
+
+
+def mean_current(t, current, start, end):
+    return window_mean(t, current, start, end)
+
+
+def largest_distance(values, reference):
+    """Largest |value - reference|, with the value that gives it."""
+    if not len(values):
+        raise MeasurementError("no value to compare")
+    distances = [abs(value - reference) for value in values]
+    worst = int(np.argmax(distances))
+    return distances[worst], values[worst]

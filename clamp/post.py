@@ -1,0 +1,182 @@
+"""Figures of the whole-channel benches, from the waveforms that each deck writes.
+
+Run as `python3 -m clamp.post BENCH [FOLDER]`. The folder defaults to $SIGNOFF_DIR, and the
+deck writes BENCH.txt there with wrdata.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from clamp import measure
+from clamp.measure import MeasurementError
+
+COLUMNS = ["v(sync)", "v(cvbs_o)", "v(outp)", "v(outn)", "v(xdut.key)", "v(csync)",
+           "v(vdd)", "i(vsupply)", "v(vtp_o)", "v(vtn_o)", "v(vcm_o)"]
+
+# windows after each sync's leading-edge 50% point, in seconds
+PORCH = (8.4e-6, 10.2e-6)
+TIP = (1.0e-6, 3.5e-6)
+FLAT = {
+    "channel": (51.5e-6, 60.5e-6),
+    "tip": (12e-6, 20e-6),
+    "lockin": (30e-6, 58e-6),
+    "recovery": (12e-6, 30e-6),
+}
+TIP_LIMIT = 15e-3
+RECOVERY_STEP = 40e-6
+DROOP_START = 5e-6
+DROOP_HOLD = 60e-6
+DROOP_AVERAGE = 0.5e-6
+
+
+class Run:
+    def __init__(self, table):
+        self.t = table["time"]
+        self.d = table["v(outp)"] - table["v(outn)"]
+        self.cm = 0.5 * (table["v(outp)"] + table["v(outn)"])
+        self.source = table["v(cvbs_o)"]
+        self.current = -table["i(vsupply)"]
+        self.target = np.mean(table["v(vtp_o)"] - table["v(vtn_o)"])
+        self.target_cm = np.mean(table["v(vcm_o)"])
+        self.syncs = measure.syncs(self.t, table["v(sync)"])
+        if not self.syncs:
+            raise MeasurementError("no complete sync in the run")
+
+        supply = table["v(vdd)"]
+        half = 0.5 * np.mean(supply[len(supply) // 2:])
+        self.keys = measure.pulses(self.t, table["v(xdut.key)"], half)
+        self.csync_low = measure.pulses(self.t, table["v(csync)"], half, low=True)
+
+    def shifted(self, index, window):
+        lead = self.syncs[index].lead50
+        return lead + window[0], lead + window[1]
+
+    def held(self, index, flat):
+        return measure.held_at_tip(self.t, self.d, self.cm, self.source, self.syncs[index],
+                                   self.shifted(index, PORCH), self.shifted(index, flat),
+                                   self.shifted(index, TIP))
+
+    def measurable_lines(self, flat):
+        return [i for i in range(len(self.syncs)) if self.syncs[i].lead50 + flat[1] <= self.t[-1]]
+
+
+def channel(run):
+    lines = run.measurable_lines(FLAT["channel"])[1:]
+    if not lines:
+        raise MeasurementError("no measurable line after the first")
+    tip_errors = [run.held(i, FLAT["channel"]).tip - run.target for i in lines]
+    key = measure.key_faults(run.syncs, run.keys, 1)
+    csync = measure.csync_faults(run.syncs, run.csync_low, 1)
+    tips = [error for error in tip_errors if abs(error) > TIP_LIMIT]
+    for kind, when in key + csync:
+        print(f"# line error: {kind} at {when * 1e6:.2f} us", file=sys.stderr)
+
+    leads = [sync.lead50 for sync in run.syncs]
+    full = [(a, b) for a, b in zip(leads, leads[1:])]
+    if not full:
+        raise MeasurementError("no full line for the supply current")
+
+    delays = []
+    for sync in run.syncs[1:]:
+        falls = [p.start for p in run.csync_low if sync.lead50 - 300e-9 <= p.start <= sync.trail50]
+        if falls:
+            delays.append(falls[0] - sync.lead50)
+
+    figures = {
+        "line_errors": len(key) + len(csync) + len(tips),
+        "idd_ua": measure.mean_current(run.t, run.current, *full[-1]) * 1e6,
+        "worst_tip_error_mv": max(tip_errors, key=abs) * 1e3,
+    }
+    if len(delays) == len(run.syncs) - 1:
+        figures["sync_delay_ns"] = max(delays) * 1e9
+    else:
+        print("# sync_delay_ns not measured: a sync has no CSYNC pulse", file=sys.stderr)
+    return figures
+
+
+def tip(run):
+    held = run.held(0, FLAT["tip"])
+    return {
+        "error_mv": (held.tip - run.target) * 1e3,
+        "cm_error_mv": (held.common_mode - run.target_cm) * 1e3,
+        "coupling_gain": held.gain,
+        "keys": len(run.keys),
+    }
+
+
+def lockin(run):
+    lines = run.measurable_lines(FLAT["lockin"])
+    if len(lines) < 6:
+        raise MeasurementError(f"{len(lines)} measurable lines, 6 expected")
+    tips = [run.held(i, FLAT["lockin"]).tip for i in lines[2:]]
+    settle, _ = measure.largest_distance(tips, tips[-1])
+    return {
+        "key_errors": len(measure.key_faults(run.syncs, run.keys, 2)),
+        "settle_mv": settle * 1e3,
+        "final_error_mv": (tips[-1] - run.target) * 1e3,
+    }
+
+
+def recovery(run):
+    step = run.syncs[0].lead50 + RECOVERY_STEP
+    after = [i for i, sync in enumerate(run.syncs) if sync.lead50 > step]
+    if len(after) < 3:
+        raise MeasurementError(f"{len(after)} syncs after the step, 3 needed")
+    third = after[2]
+    lines = [i for i in run.measurable_lines(FLAT["recovery"]) if i >= third]
+    if not lines:
+        raise MeasurementError("no measurable line from the third sync after the step")
+    locked = run.held(0, FLAT["recovery"]).tip
+    settle, _ = measure.largest_distance([run.held(i, FLAT["recovery"]).tip for i in lines], locked)
+    return {
+        "settle_mv": settle * 1e3,
+        "key_errors": len(measure.key_faults(run.syncs, run.keys, third)),
+        "locked_error_mv": (locked - run.target) * 1e3,
+    }
+
+
+def droop(run):
+    if len(run.syncs) != 1:
+        raise MeasurementError(f"{len(run.syncs)} syncs, one expected")
+    start = run.syncs[0].lead50 + DROOP_START
+    end = start + DROOP_HOLD
+    half = 0.5 * DROOP_AVERAGE
+    before = measure.window_mean(run.t, run.d, start - half, start + half)
+    after = measure.window_mean(run.t, run.d, end - half, end + half)
+    keys = [key for key in run.keys if key.end > start - half]
+    if keys:
+        raise MeasurementError(f"a key at {keys[0].start * 1e6:.2f} us falls in the hold")
+    return {"droop_mv": abs(after - before) * 1e3}
+
+
+BENCHES = {"channel": channel, "tip": tip, "lockin": lockin, "recovery": recovery, "droop": droop}
+
+
+def figures(bench, folder):
+    table = measure.read_table(os.path.join(folder, f"{bench}.txt"), COLUMNS)
+    return BENCHES[bench](Run(table))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m clamp.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        results = figures(argv[0], folder)
+    except MeasurementError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
