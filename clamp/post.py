@@ -62,6 +62,11 @@ class Run:
         return [i for i in range(len(self.syncs)) if self.syncs[i].lead50 + flat[1] <= self.t[-1]]
 
 
+def report(label, faults):
+    for kind, when in faults:
+        print(f"# {label}: {kind} at {when * 1e6:.2f} us", file=sys.stderr)
+
+
 def channel(run):
     lines = run.measurable_lines(FLAT["channel"])[1:]
     if not lines:
@@ -70,8 +75,7 @@ def channel(run):
     key = measure.key_faults(run.syncs, run.keys, 1)
     csync = measure.csync_faults(run.syncs, run.csync_low, 1)
     tips = [error for error in tip_errors if abs(error) > TIP_LIMIT]
-    for kind, when in key + csync:
-        print(f"# line error: {kind} at {when * 1e6:.2f} us", file=sys.stderr)
+    report("line error", key + csync)
 
     leads = [sync.lead50 for sync in run.syncs]
     full = [(a, b) for a, b in zip(leads, leads[1:])]
@@ -112,8 +116,10 @@ def lockin(run):
         raise MeasurementError(f"{len(lines)} measurable lines, 6 expected")
     tips = [run.held(i, FLAT["lockin"]).tip for i in lines[2:]]
     settle, _ = measure.largest_distance(tips, tips[-1])
+    faults = measure.key_faults(run.syncs, run.keys, 2)
+    report("key fault", faults)
     return {
-        "key_errors": len(measure.key_faults(run.syncs, run.keys, 2)),
+        "key_errors": len(faults),
         "settle_mv": settle * 1e3,
         "final_error_mv": (tips[-1] - run.target) * 1e3,
     }
@@ -130,9 +136,11 @@ def recovery(run):
         raise MeasurementError("no measurable line from the third sync after the step")
     locked = run.held(0, FLAT["recovery"]).tip
     settle, _ = measure.largest_distance([run.held(i, FLAT["recovery"]).tip for i in lines], locked)
+    faults = measure.key_faults(run.syncs, run.keys, third)
+    report("key fault", faults)
     return {
         "settle_mv": settle * 1e3,
-        "key_errors": len(measure.key_faults(run.syncs, run.keys, third)),
+        "key_errors": len(faults),
         "locked_error_mv": (locked - run.target) * 1e3,
     }
 

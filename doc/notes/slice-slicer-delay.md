@@ -1,0 +1,3 @@
+# sync_slicer delay at 50 mV overdrive
+
+The first sizing used 200 k of degeneration per input pair and gave 63 ns from the input step to SYNC rising at tt, over the 60 ns limit. Widening the second stage (MN3 to 2/4, MP3 to 2.4/2) made it slower, 78 ns, because the larger MN3 gate loads node X, which is the slow node of the comparator. The fix was to keep the small second stage and lower the degeneration to 150 k, which raises the pair transconductance. The delay is then 58 ns at tt, 53 ns at ff_hot and 60 ns at ss_cold, and the hysteresis source was shortened from L=16 to L=12 to keep the hysteresis near 20 mV.
