@@ -19,7 +19,7 @@ PORTS_bias_gen            := IB_OTA IB_CMFB IB_SLICE IB_UND IB_KEY VDD VSS
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup netlists corners test channel check clean
+.PHONY: all setup netlists corners test channel blocks check clean
 all: netlists corners
 
 # python packages of the measurements and tests
@@ -53,6 +53,15 @@ test: setup netlists
 # whole channel at typical, figures on the terminal
 channel: setup netlists
 	signoff sim signoff/sync_clamp.toml channel --corner tt
+
+# block benches, by plain ngspice from the project's root, where .spiceinit sets the kit's
+# compatibility mode as signoff does
+BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+blocks: netlists corners
+	@mkdir -p build/blocks/core build/blocks/slice build/blocks/timing
+	@for deck in $(BLOCK_BENCHES); do \
+	    echo "$$deck"; ngspice -b $$deck > build/blocks/$$(basename $$deck .sp).log 2>&1 || exit 1; \
+	    grep -E '^[a-z_0-9]+ += ' build/blocks/$$(basename $$deck .sp).log; done
 
 # the project's test command: own tests, then the sign-off of every configuration
 check: test

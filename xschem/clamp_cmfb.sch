@@ -11,13 +11,13 @@ C {devices/opin.sym} -400 120 0 0 {name=p4 lab=CMC}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=IBIAS}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=MREF W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=MREF W=16 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=IBIAS}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=IBIAS}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
 T {5 uA reference diode} 160 45 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MT W=16 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MT W=32 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=IBIAS}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=CT}
@@ -91,29 +91,29 @@ C {devices/lab_pin.sym} 600 430 0 0 {name=l50 lab=VSS}
 C {devices/capa.sym} 800 400 0 0 {name=Cw_SN3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l51 lab=SN3}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=M1 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=M1 W=16 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 0 {name=l53 lab=CT}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l54 lab=VM}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l55 lab=DA}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l56 lab=CT}
-T {strong inversion, low gm} 960 445 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=M2 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {moderate inversion, gm/id sets the offset} 960 445 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=M2 W=16 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l57 lab=CT}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l58 lab=VCM}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l59 lab=CMC}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l60 lab=CT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 400 0 0 {name=MD1 W=4.25 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 400 0 0 {name=MD1 W=4.18 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 370 0 0 {name=l61 lab=DA}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l62 lab=DA}
 C {devices/lab_pin.sym} 1420 430 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l64 lab=VSS}
 T {dump diode} 1360 445 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 400 0 0 {name=MD2 W=4.25 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 400 0 0 {name=MD2 W=4.18 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 0 {name=l65 lab=CMC}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l66 lab=CMC}
 C {devices/lab_pin.sym} 1620 430 0 0 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l68 lab=VSS}
-T {sink mirror diode, 1:6.25} 1560 445 0 0 0.12 0.12 {}
+T {sink mirror diode, 1:6} 1560 445 0 0 0.12 0.12 {}
 C {devices/capa.sym} 200 600 0 0 {name=Cw_CT m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l69 lab=CT}
 C {devices/lab_pin.sym} 200 630 0 0 {name=l70 lab=VSS}

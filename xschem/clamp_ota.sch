@@ -14,7 +14,7 @@ C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=CMC}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=IBIAS}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=MREF W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=MREF W=16 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=PG}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=PG}
@@ -25,36 +25,36 @@ C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 lab=PG}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l6 lab=IBIAS}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=VSS}
 T {0.5 V cascode shift, top headroom at ff} 360 45 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MTA W=19 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MTA W=51.2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l8 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l9 lab=PG}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l10 lab=TA}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l11 lab=VDD}
-T {pair A tail, 12 uA} 560 45 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MTB W=19 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {pair A tail, 16 uA} 560 45 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MTB W=51.2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l12 lab=VDD}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l13 lab=PG}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l14 lab=TB}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l15 lab=VDD}
-T {pair B tail, 12 uA} 760 45 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=MA1 W=60 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {pair B tail, 16 uA} 760 45 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=MA1 W=160 L=2.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l16 lab=TA}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l17 lab=INP}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l18 lab=FP}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l19 lab=TA}
-T {weak inversion, matching} 960 45 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MA2 W=60 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {weak inversion, area for matching} 960 45 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MA2 W=160 L=2.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l20 lab=TA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l21 lab=VTP}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l22 lab=FN}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l23 lab=TA}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=MB1 W=60 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=MB1 W=160 L=2.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l24 lab=TB}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l25 lab=INN}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l26 lab=FN}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l27 lab=TB}
-T {weak inversion, matching} 1360 45 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=MB2 W=60 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {weak inversion, area for matching} 1360 45 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=MB2 W=160 L=2.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l28 lab=TB}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l29 lab=VTN}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l30 lab=FP}
@@ -81,29 +81,29 @@ C {devices/lab_pin.sym} 820 170 0 0 {name=l44 lab=OAN}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l45 lab=VBN}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l46 lab=FN}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l47 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 200 0 0 {name=MUP W=32 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 200 0 0 {name=MUP W=102.4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l48 lab=VDD}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l49 lab=PG}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l50 lab=XP}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l51 lab=VDD}
-T {top source, 20 uA} 960 245 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 200 0 0 {name=MUN W=32 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {top source, 15 uA, long for matching} 960 245 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 200 0 0 {name=MUN W=102.4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l52 lab=VDD}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l53 lab=PG}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l54 lab=XN}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l55 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 200 0 0 {name=MKP W=32 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 200 0 0 {name=MKP W=64 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 170 0 0 {name=l56 lab=XP}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l57 lab=IBIAS}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l58 lab=OAP}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l59 lab=VDD}
 T {pmos cascode} 1360 245 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 200 0 0 {name=MKN W=32 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 200 0 0 {name=MKN W=64 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 0 {name=l60 lab=XN}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l61 lab=IBIAS}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l62 lab=OAN}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l63 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 400 0 0 {name=MBN W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 400 0 0 {name=MBN W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l64 lab=VDD}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l65 lab=PG}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l66 lab=VBN}
@@ -163,3 +163,4 @@ C {devices/lab_pin.sym} 1600 570 0 0 {name=l99 lab=NS}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l100 lab=VSS}
 T {input drains cross-joined at the fold nodes} 200 900 0 0 0.2 0.2 {}
 T {pair bodies tied to their tails for headroom} 200 930 0 0 0.2 0.2 {}
+T {pmos lengths stay clear of 2 um, where the kit model gives strong impact ionization} 200 960 0 0 0.2 0.2 {}

@@ -1,0 +1,6 @@
+* copy of the PDK's libs.tech/ngspice/spinit, for block benches run from the project's root
+* ngspice initialization for sky130
+* assert BSIM compatibility mode with "nf" vs. "W"
+set ngbehavior=hsa
+* "nomodcheck" speeds up loading time
+set ng_nomodcheck
