@@ -23,53 +23,53 @@ C {devices/capa.sym} 600 400 0 0 {name=Cw_IBIAS m=1 value=5f footprint=1206 devi
 C {devices/lab_pin.sym} 600 370 0 1 {name=l5 lab=IBIAS}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l6 lab=VSS}
 T {degenerated input pairs} 740 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=MT1 W=1.2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=MT1 W=15 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l7 lab=S1A}
 C {devices/lab_pin.sym} 980 400 0 1 {name=l8 lab=IBIAS}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l10 lab=VDD}
-T {tail, long l for match} 940 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=MT2 W=1.2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {tail, about 2 uA, long l for match} 940 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=MT2 W=15 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l11 lab=S1B}
 C {devices/lab_pin.sym} 1180 400 0 1 {name=l12 lab=IBIAS}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l14 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 400 0 0 {name=MT3 W=1.2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 400 0 0 {name=MT3 W=15 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l15 lab=S2A}
 C {devices/lab_pin.sym} 1380 400 0 1 {name=l16 lab=IBIAS}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l18 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 400 0 0 {name=MT4 W=1.2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 400 0 0 {name=MT4 W=15 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l19 lab=S2B}
 C {devices/lab_pin.sym} 1580 400 0 1 {name=l20 lab=IBIAS}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l22 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 400 0 0 {name=RD1 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 400 0 0 {name=RD1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 370 0 1 {name=l23 lab=S1A}
 C {devices/lab_pin.sym} 1800 430 0 1 {name=l24 lab=S1B}
 C {devices/lab_pin.sym} 1780 400 0 1 {name=l25 lab=VSS}
 T {degeneration, sets gm and range} 1740 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 400 0 0 {name=RD2 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 400 0 0 {name=RD2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 370 0 1 {name=l26 lab=S2A}
 C {devices/lab_pin.sym} 2000 430 0 1 {name=l27 lab=S2B}
 C {devices/lab_pin.sym} 1980 400 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 700 0 0 {name=M1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 700 0 0 {name=M1 W=12 L=2.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 730 0 1 {name=l29 lab=X}
 C {devices/lab_pin.sym} 180 700 0 1 {name=l30 lab=FP}
 C {devices/lab_pin.sym} 220 670 0 1 {name=l31 lab=S1A}
 C {devices/lab_pin.sym} 220 700 0 1 {name=l32 lab=VDD}
-T {small w to keep cgd low} 140 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 700 0 0 {name=M2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {two fingers, 30 um2 for match, bodies on VDD for low kickback} 140 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 700 0 0 {name=M2 W=12 L=2.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 730 0 1 {name=l33 lab=A}
 C {devices/lab_pin.sym} 380 700 0 1 {name=l34 lab=SP}
 C {devices/lab_pin.sym} 420 670 0 1 {name=l35 lab=S1B}
 C {devices/lab_pin.sym} 420 700 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 700 0 0 {name=M3 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 700 0 0 {name=M3 W=12 L=2.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 730 0 1 {name=l37 lab=A}
 C {devices/lab_pin.sym} 580 700 0 1 {name=l38 lab=FN}
 C {devices/lab_pin.sym} 620 670 0 1 {name=l39 lab=S2A}
 C {devices/lab_pin.sym} 620 700 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 700 0 0 {name=M4 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 700 0 0 {name=M4 W=12 L=2.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 730 0 1 {name=l41 lab=X}
 C {devices/lab_pin.sym} 780 700 0 1 {name=l42 lab=SN}
 C {devices/lab_pin.sym} 820 670 0 1 {name=l43 lab=S2B}
@@ -87,16 +87,16 @@ C {devices/capa.sym} 1600 700 0 0 {name=Cw_S2B m=1 value=5f footprint=1206 devic
 C {devices/lab_pin.sym} 1600 670 0 1 {name=l51 lab=S2B}
 C {devices/lab_pin.sym} 1600 730 0 1 {name=l52 lab=VSS}
 T {mirror load} 1740 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 700 0 0 {name=MN1 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 700 0 0 {name=MN1 W=6 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 670 0 1 {name=l53 lab=A}
 C {devices/lab_pin.sym} 1980 700 0 1 {name=l54 lab=A}
-C {devices/lab_pin.sym} 2020 730 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 2020 730 0 1 {name=l55 lab=A2}
 C {devices/lab_pin.sym} 2020 700 0 1 {name=l56 lab=VSS}
 T {long l for mirror match} 1940 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1000 0 0 {name=MN2 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1000 0 0 {name=MN2 W=6 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 970 0 1 {name=l57 lab=X}
 C {devices/lab_pin.sym} 180 1000 0 1 {name=l58 lab=A}
-C {devices/lab_pin.sym} 220 1030 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 220 1030 0 1 {name=l59 lab=X2}
 C {devices/lab_pin.sym} 220 1000 0 1 {name=l60 lab=VSS}
 C {devices/capa.sym} 400 1000 0 0 {name=Cw_A m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 400 970 0 1 {name=l61 lab=A}
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 1820 970 0 1 {name=l75 lab=OUT1}
 C {devices/lab_pin.sym} 1780 1000 0 1 {name=l76 lab=X}
 C {devices/lab_pin.sym} 1820 1030 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=l78 lab=VSS}
-T {half of MN2 density match} 1740 1050 0 0 0.2 0.2 {}
+T {sets the trip level on X} 1740 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1000 0 0 {name=MP3 W=1.2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1030 0 1 {name=l79 lab=OUT1}
 C {devices/lab_pin.sym} 1980 1000 0 1 {name=l80 lab=IBIAS}
@@ -307,3 +307,32 @@ C {devices/lab_pin.sym} 1600 2530 0 1 {name=l203 lab=VSS}
 C {devices/capa.sym} 1800 2500 0 0 {name=Cw_T22 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 2470 0 1 {name=l204 lab=T22}
 C {devices/lab_pin.sym} 1800 2530 0 1 {name=l205 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2800 0 0 {name=MN1B W=6 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2770 0 1 {name=l301 lab=A2}
+C {devices/lab_pin.sym} 220 2830 0 1 {name=l302 lab=VSS}
+C {devices/lab_pin.sym} 180 2800 0 1 {name=l303 lab=A}
+C {devices/lab_pin.sym} 220 2800 0 1 {name=l304 lab=VSS}
+T {series pair doubles l, no bin above 20} 140 2850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2800 0 0 {name=MN2B W=6 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2770 0 1 {name=l305 lab=X2}
+C {devices/lab_pin.sym} 420 2830 0 1 {name=l306 lab=VSS}
+C {devices/lab_pin.sym} 380 2800 0 1 {name=l307 lab=A}
+C {devices/lab_pin.sym} 420 2800 0 1 {name=l308 lab=VSS}
+C {devices/capa.sym} 600 2800 0 0 {name=Cw_A2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 600 2770 0 1 {name=l309 lab=A2}
+C {devices/lab_pin.sym} 600 2830 0 1 {name=l310 lab=VSS}
+C {devices/capa.sym} 800 2800 0 0 {name=Cw_X2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 2770 0 1 {name=l311 lab=X2}
+C {devices/lab_pin.sym} 800 2830 0 1 {name=l312 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 2800 0 0 {name=MCL W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2770 0 1 {name=l313 lab=A}
+C {devices/lab_pin.sym} 1020 2830 0 1 {name=l314 lab=X}
+C {devices/lab_pin.sym} 980 2800 0 1 {name=l315 lab=A}
+C {devices/lab_pin.sym} 1020 2800 0 1 {name=l316 lab=VSS}
+T {low clamp on X, keeps MN2 out of triode} 940 2850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2800 0 0 {name=MCH W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2770 0 1 {name=l317 lab=X}
+C {devices/lab_pin.sym} 1220 2830 0 1 {name=l318 lab=VSS}
+C {devices/lab_pin.sym} 1180 2800 0 1 {name=l319 lab=A2}
+C {devices/lab_pin.sym} 1220 2800 0 1 {name=l320 lab=VDD}
+T {clamps X below the input triode edge} 1140 2850 0 0 0.2 0.2 {}
