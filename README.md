@@ -45,7 +45,37 @@ part in acquisition is described in doc/design_review.rst with the cases that sh
 
 ## Results
 
-RESULTS
+All figures below are from the schematics (leaf cells netlisted by xschem, with junction
+areas and estimated wire loads), simulated by `signoff sim signoff/sync_clamp.toml BENCH
+--corner CORNER` on commit c09df52, one bench at one corner at a time. Each figure is the
+worst over the three sign-off corners (tt 3.3 V 27 C, ss_cold 3.0 V -40 C with high R and C,
+ff_hot 3.6 V 125 C with low R and C) unless its row names fewer. Nothing is drawn or
+extracted yet, so no figure is signed off.
+
+| Row | Limit | Worst figure | Where | Bench |
+|---|---|---|---|---|
+| function_typical, line errors | 0 | 0 | tt | channel |
+| function, line errors | 0 | 0 | every corner | channel |
+| supply_current | at most 200 uA at tt | 133.3 uA | tt | channel |
+| clamp_error, 3 sigma of 12 samples | within 15 mV | 8.87 mV | ss_cold | tip |
+| common_mode | within 25 mV | -8.17 mV | ss_cold | tip |
+| lockin_keys | 0 | 0 | every corner | lockin |
+| lockin_settle | at most 5 mV | 0.006 mV | ss_cold | lockin |
+| recovery, steps of +0.5 and -0.5 V | at most 5 mV | 0.019 mV | ff_hot | recovery |
+| recovery_keys (own row) | 0 | 0 | every corner | recovery |
+| droop | at most 8 mV at ff_hot | 0.31 mV | ff_hot | droop |
+| dm_phase_margin | at least 55 deg | 93.5 deg | ss_cold | loop |
+| cm_phase_margin | at least 55 deg | 91.1 deg | ff_hot | loop |
+| dm_phase_margin_open | at least 55 deg | 90.2 deg | tt | loop |
+| cm_phase_margin_open | at least 55 deg | 61.0 deg | ff_hot | loop |
+| bias_startup, ramps of 1 us and 1 ms | at least 1 uA | 3.20 uA | ss_cold | startup |
+| clamp_error_stretch (stretch) | within 5 mV | 8.87 mV, missed | ss_cold | tip |
+| sync_delay (stretch) | at most 100 ns | 234 ns, missed | ss_cold | channel |
+| model_agreement | at most 3 mV | not measured | | model, not built |
+
+The held tip in the channel bench lies within 0.94 mV of the target in every line after the
+first, at every corner. Rows that are not met, and parts that are not built, are listed in
+`signoff/pending`, which CI prints.
 
 ## Using the project
 
@@ -62,7 +92,8 @@ Each of these commands does its own set-up on a fresh machine:
 | `make channel` | netlists the cells and runs the whole channel at typical, printing its figures |
 | `make check` | netlists the cells, runs the project's tests, then `signoff run` on every configuration, and prints `signoff/pending` |
 
-`make check` is the test command that CI runs.
+`make check` is the test command that CI runs. `make blocks` runs the block benches of
+`benches/blocks` by plain ngspice, each at the corner its deck names.
 
 ## Layout of the sources
 
