@@ -81,21 +81,27 @@ def pulses(t, v, level, low=False):
     return [Pulse(start, end) for start, end in zip(starts, ends)]
 
 
-def syncs(t, sync):
-    """Sync pulses of the source's sync component, which is 0 at blanking and -amplitude at the tip."""
+def sync_record(t, sync, margin=300e-9):
+    """Sync pulses of the source's sync component, which is 0 at blanking and -amplitude at the tip.
+
+    A sync cut by the run's end is left out, and so is what answers it: the second value is the
+    time from which key and CSYNC pulses are not judged, margin before that sync's leading edge
+    (infinite when no sync is cut).
+    """
     amplitude = -np.min(sync)
     if amplitude <= 0:
         raise MeasurementError("the sync component never falls")
     leads = crossings(t, sync, -0.5 * amplitude, "fall")
+    trail10 = crossings(t, sync, -0.9 * amplitude, "rise")
+    trail50 = crossings(t, sync, -0.5 * amplitude, "rise")
     found = []
     for lead in leads:
-        trail10 = crossings(t, sync, -0.9 * amplitude, "rise")
-        trail50 = crossings(t, sync, -0.5 * amplitude, "rise")
-        trail10 = trail10[trail10 > lead]
-        trail50 = trail50[trail50 > lead]
-        if len(trail50):
-            found.append(Sync(lead, trail10[0], trail50[0]))
-    return found
+        after10 = trail10[trail10 > lead]
+        after50 = trail50[trail50 > lead]
+        if not len(after50):
+            return found, lead - margin
+        found.append(Sync(lead, after10[0], after50[0]))
+    return found, np.inf
 
 
 def overlaps(pulse, start, end):

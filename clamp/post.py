@@ -40,14 +40,16 @@ class Run:
         self.current = -table["i(vsupply)"]
         self.target = np.mean(table["v(vtp_o)"] - table["v(vtn_o)"])
         self.target_cm = np.mean(table["v(vcm_o)"])
-        self.syncs = measure.syncs(self.t, table["v(sync)"])
+        self.syncs, judged_end = measure.sync_record(self.t, table["v(sync)"])
         if not self.syncs:
             raise MeasurementError("no complete sync in the run")
 
         supply = table["v(vdd)"]
         half = 0.5 * np.mean(supply[len(supply) // 2:])
-        self.keys = measure.pulses(self.t, table["v(xdut.key)"], half)
-        self.csync_low = measure.pulses(self.t, table["v(csync)"], half, low=True)
+        keys = measure.pulses(self.t, table["v(xdut.key)"], half)
+        csync_low = measure.pulses(self.t, table["v(csync)"], half, low=True)
+        self.keys = [key for key in keys if key.start < judged_end]
+        self.csync_low = [pulse for pulse in csync_low if pulse.start < judged_end]
 
     def shifted(self, index, window):
         lead = self.syncs[index].lead50

@@ -21,8 +21,9 @@ def test_crossings_by_direction():
 
 def test_sync_edges():
     t = np.arange(0, 20e-6, 10e-9)
-    found = measure.syncs(t, synthetic.sync_component(t, [LEAD, LEAD + 8e-6]))
+    found, judged_end = measure.sync_record(t, synthetic.sync_component(t, [LEAD, LEAD + 8e-6]))
     assert len(found) == 2
+    assert judged_end == np.inf
     assert found[0].lead50 == pytest.approx(LEAD, abs=1e-9)
     assert found[0].trail50 == pytest.approx(LEAD + 4.0e-6, abs=1e-9)
     # 10% of the way up from the tip, 80 ns into the 200 ns trailing edge
@@ -31,7 +32,9 @@ def test_sync_edges():
 
 def test_sync_cut_by_the_run_is_dropped():
     t = np.arange(0, 4e-6, 10e-9)
-    assert measure.syncs(t, synthetic.sync_component(t, [LEAD])) == []
+    found, judged_end = measure.sync_record(t, synthetic.sync_component(t, [LEAD]))
+    assert found == []
+    assert judged_end == pytest.approx(LEAD - 300e-9, abs=1e-9)
 
 
 def test_pulses_high_and_low():

@@ -49,6 +49,21 @@ def test_channel_locked(tmp_path):
     assert figures["sync_delay_ns"] == pytest.approx(100.0, abs=2)
 
 
+def test_channel_cut_inside_a_sync(tmp_path):
+    # the run ends 2 us into a fifth sync, whose key and CSYNC have begun
+    syncs = leads(5)
+    cut = syncs[4] + 2e-6
+    columns = synthetic.table(cut, syncs, flat=staircase(syncs[:4]), keys=keys_for(syncs),
+                              csync=[(lead + 100e-9, lead + 4.05e-6) for lead in syncs])
+    assert run(tmp_path, "channel", columns)["line_errors"] == 0
+
+    # a key on the front porch before the cut sync is still a fault
+    porch = (syncs[4] - 1.5e-6, syncs[4] - 1.0e-6)
+    columns = synthetic.table(cut, syncs, flat=staircase(syncs[:4]), keys=keys_for(syncs) + [porch],
+                              csync=[(lead + 100e-9, lead + 4.05e-6) for lead in syncs])
+    assert run(tmp_path, "channel", columns)["line_errors"] == 1
+
+
 def test_channel_counts_errors_after_the_first_line(tmp_path):
     syncs = leads(4)
     # no key in the first and third lines, CSYNC 500 ns late in the fourth
