@@ -61,7 +61,8 @@ blocks: netlists corners
 	@mkdir -p build/blocks/core build/blocks/slice build/blocks/timing
 	@for deck in $(BLOCK_BENCHES); do \
 	    echo "$$deck"; ngspice -b $$deck > build/blocks/$$(basename $$deck .sp).log 2>&1 || exit 1; \
-	    grep -E '^[a-z_0-9]+ += ' build/blocks/$$(basename $$deck .sp).log; done
+	    grep -E '^[a-z_0-9]+ += ' build/blocks/$$(basename $$deck .sp).log || \
+	        { echo "$$deck printed no figure"; exit 1; }; done
 
 # the project's test command: own tests, then the sign-off of every configuration
 check: test
