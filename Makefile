@@ -20,7 +20,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_hot_high ff_cold_low ff_hot_3v0 tt_high tt_low
 
-.PHONY: all setup netlists corners test channel blocks crossings robustness check clean layout layout-png
+.PHONY: all setup netlists corners test channel model blocks crossings robustness check clean layout layout-png
 all: netlists corners
 
 # python packages of the measurements and tests
@@ -77,6 +77,10 @@ test: setup netlists
 # whole channel at typical, figures on the terminal
 channel: setup netlists
 	signoff sim signoff/sync_clamp.toml channel --corner tt
+
+# the model against the transistors at typical, with the core extracted
+model: setup netlists layout
+	signoff sim signoff/sync_clamp.toml model --corner tt
 
 # block benches, by plain ngspice from the project's root, where .spiceinit sets the kit's
 # compatibility mode as signoff does; each must print every figure of its "* expects:" line

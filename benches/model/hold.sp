@@ -1,0 +1,34 @@
+* held pair with the key open: leakage of each node against its level, over the levels of a
+* held line, and the current that the slicer and the detector draw from the target pins
+.include $ROOT/benches/model/parts.spice
+
+vkeyin keyin 0 0
+xkey keyin KEY KEYB VDD VSS key_driver
+
+* OUTN stays on the tip's level, since GSENSE carries no video
+vnodep OUTP 0 0.85
+vnoden OUTN 0 1.35
+
+xfilter OUTP OUTN FP FN VSS chroma_filter
+xslicer FP FN VTP VTN sync IBSLICE VDD VSS sync_slicer
+xunder FP FN VTP VTN under IBUND VDD VSS undershoot_detector
+xswitch OUTP OUTN OAP OAN KEY KEYB VDD VSS clamp_switch
+xota OAP OAN OAP OAN VTP VTN CMC IBOTA VDD VSS clamp_ota
+xcmfb OAP OAN VCM CMC IBCMFB VDD VSS clamp_cmfb
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+op
+let ref_p = i(vtp_src)
+let ref_n = i(vtn_src)
+echo "ref_p_a = $&ref_p"
+echo "ref_n_a = $&ref_n"
+dc vnodep 0.85 1.75 0.05
+let into_p = -i(vnodep)
+let into_n = -i(vnoden)
+wrdata hold.txt into_p into_n
+.endc
+.end

@@ -1,0 +1,41 @@
+* capacitance of each held node with the key open, at the tip's levels
+* 1 Gohm holds each node's DC level and is negligible against 18 pF at 100 kHz
+.include $ROOT/benches/model/parts.spice
+
+vkeyin keyin 0 0
+xkey keyin KEY KEYB VDD VSS key_driver
+
+vcvbs cvbs_src 0 0.3
+rcvbs cvbs_src CVBS 75
+vgsense gsense_src 0 0.3
+rgsense gsense_src GSENSE 75
+
+vlevelp levelp 0 0.85
+rlevelp levelp OUTP 1G
+vleveln leveln 0 1.35
+rleveln leveln OUTN 1G
+iacp 0 OUTP dc 0 ac 1
+iacn 0 OUTN dc 0 ac 0
+
+cadcp OUTP 0 2p
+cadcn OUTN 0 2p
+xfilter OUTP OUTN FP FN VSS chroma_filter
+xslicer FP FN VTP VTN sync IBSLICE VDD VSS sync_slicer
+xunder FP FN VTP VTN under IBUND VDD VSS undershoot_detector
+xcap CVBS GSENSE OUTP OUTN VSS coupling_cap
+xswitch OUTP OUTN OAP OAN KEY KEYB VDD VSS clamp_switch
+xota OAP OAN OAP OAN VTP VTN CMC IBOTA VDD VSS clamp_ota
+xcmfb OAP OAN VCM CMC IBCMFB VDD VSS clamp_cmfb
+
+.control
+set num_threads=1
+ac lin 1 100k 100k
+let cap_p = -1 / (2 * pi * 1e5 * imag(v(OUTP)))
+echo "cap_p_f = $&cap_p"
+alter iacp acmag = 0
+alter iacn acmag = 1
+ac lin 1 100k 100k
+let cap_n = -1 / (2 * pi * 1e5 * imag(v(OUTN)))
+echo "cap_n_f = $&cap_n"
+.endc
+.end

@@ -1,0 +1,107 @@
+import numpy as np
+import pytest
+
+from clamp import model_bench
+from clamp.measure import MeasurementError
+
+
+def test_figures_read_once_each():
+    log = "Circuit: x\ngain_loop = 1638.01\nheld_v = -4.99705E-01\nDoing analysis at TEMP = 27\n"
+    assert model_bench.figures(log, ["gain_loop", "held_v"]) == {"gain_loop": 1638.01, "held_v": -0.499705}
+
+
+@pytest.mark.parametrize("log", [
+    "gain_loop = 1638.01\n",
+    "gain_loop = 1638.01\nheld_v = \n",
+    "gain_loop = 1638.01\nheld_v = nan\n",
+    "gain_loop = 1638.01\nheld_v = 1.2.3\n",
+    "gain_loop = 1638.01\nheld_v = 1\nheld_v = 2\n",
+])
+def test_figures_missing_garbled_or_twice_fail(log):
+    with pytest.raises(MeasurementError):
+        model_bench.figures(log, ["gain_loop", "held_v"])
+
+
+def settling(tau, amplitude, final=-0.4995):
+    t = np.linspace(0, 7e-6, 1401)
+    return t, final + amplitude * np.exp(-t / tau)
+
+
+@pytest.mark.parametrize("amplitude", [0.05, -0.05])
+def test_tail_time_constant(amplitude):
+    t, d = settling(250e-9, amplitude)
+    assert model_bench.tail_time_constant(t, d, 0.0, (0.5e-6, 1.5e-6)) == pytest.approx(250e-9, rel=0.01)
+    t, d = settling(125e-9, amplitude)
+    assert model_bench.tail_time_constant(t, d, 0.0, (0.5e-6, 1.5e-6)) == pytest.approx(125e-9, rel=0.01)
+
+
+def test_tail_that_crosses_or_grows_fails():
+    t, d = settling(250e-9, 0.05)
+    ringing = d + 0.01 * np.sin(2 * np.pi * t / 0.3e-6) * (t < 6e-6)
+    with pytest.raises(MeasurementError):
+        model_bench.tail_time_constant(t, ringing, 0.0, (0.5e-6, 1.5e-6))
+    growing = np.where(t < 2e-6, -0.4995 + 1e-3 * t / 1e-6, -0.4995)
+    with pytest.raises(MeasurementError):
+        model_bench.tail_time_constant(t, growing, 0.0, (0.5e-6, 1.5e-6))
+    with pytest.raises(MeasurementError):
+        model_bench.tail_time_constant(t, d, 0.0, (8e-6, 9e-6))
+
+
+def test_opening_charge_flows_into_the_node():
+    t = np.linspace(0, 1e-6, 1001)
+    # 1 uA out of the node for 10 ns is 10 fC taken from it
+    current = np.where((t >= 0.5e-6) & (t < 0.51e-6), 1e-6, 0.0)
+    assert model_bench.opening_charge(t, current, (0.4e-6, 0.9e-6)) == pytest.approx(-10e-15, rel=0.02)
+    assert model_bench.opening_charge(t, -current, (0.4e-6, 0.9e-6)) == pytest.approx(10e-15, rel=0.02)
+    with pytest.raises(MeasurementError):
+        model_bench.opening_charge(t, current, (2e-6, 3e-6))
+
+
+def coupled(sync_gain, flat_gain):
+    t = np.linspace(0, 20e-6, 4001)
+    cvbs = 0.3 + 0.3 * (t > 14e-6) + 0.5 * (t > 17e-6)
+    d = -0.4995 + sync_gain * 0.3 * (t > 14e-6) + flat_gain * 0.5 * (t > 17e-6)
+    return t, d, cvbs
+
+
+def test_coupling_gains_in_both_orders():
+    windows = ((12.5e-6, 13.9e-6), (15.5e-6, 16.9e-6), (18.5e-6, 19.9e-6))
+    t, d, cvbs = coupled(0.86, 0.85)
+    assert model_bench.coupling_gains(t, d, cvbs, *windows) == pytest.approx((0.86, 0.85), abs=1e-9)
+    t, d, cvbs = coupled(0.85, 0.86)
+    assert model_bench.coupling_gains(t, d, cvbs, *windows) == pytest.approx((0.85, 0.86), abs=1e-9)
+    with pytest.raises(MeasurementError):
+        model_bench.coupling_gains(t, d, np.full_like(t, 0.3), *windows)
+
+
+def test_current_at_a_level():
+    levels = np.array([0.85, 0.9, 0.95])
+    currents = np.array([1e-12, 2e-12, 4e-12])
+    assert model_bench.current_at(0.925, levels, currents) == pytest.approx(3e-12)
+    with pytest.raises(MeasurementError):
+        model_bench.current_at(1.2, levels, currents)
+
+
+def test_missing_inputs_fail(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    with pytest.raises(MeasurementError):
+        model_bench.Workspace(tmp_path, header, tmp_path / "cells.spice")
+
+
+def test_a_failed_simulation_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.3\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\nxmissing a b no_such_cell\nvsource a 0 1\n"
+                    ".control\nop\n.endc\n.end\n")
+    space = model_bench.Workspace(tmp_path, header, netlist)
+    with pytest.raises(MeasurementError):
+        space.simulate(deck)
+
+
+def test_main_without_its_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main() == 1
