@@ -20,6 +20,13 @@ N -1350 440 -440 440 {lab=VTP}
 N -440 440 -440 500 {lab=VTP}
 N -1000 920 -1000 960 {lab=VTN}
 N -1000 960 -1350 960 {lab=VTN}
+N -1000 960 -1000 1040 {lab=VTN}
+N -1000 1040 1360 1040 {lab=VTN}
+N 1360 1040 1360 300 {lab=VTN}
+N 1360 300 1400 300 {lab=VTN}
+N -1350 360 1000 360 {lab=FN}
+N 1000 360 1000 300 {lab=FN}
+N 1000 300 1040 300 {lab=FN}
 N 600 860 600 300 {lab=SP}
 N 600 300 640 300 {lab=SP}
 N -300 860 -300 890 {lab=SP}
@@ -287,8 +294,6 @@ C {devices/capa.sym} 1140 200 0 0 {name=Cw_S2A m=1 value=5f footprint=1206 devic
 C {devices/lab_pin.sym} 1140 230 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1500 200 0 0 {name=Cw_S2B m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1040 300 0 0 {name=l37 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 1400 300 0 0 {name=l38 sig_type=std_logic lab=VTN}
 C {devices/lab_wire.sym} 900 460 0 0 {name=l39 sig_type=std_logic lab=X}
 C {devices/lab_wire.sym} 900 400 0 0 {name=l40 sig_type=std_logic lab=A}
 T {loads} 1640 340 0 0 0.3 0.3 {}
