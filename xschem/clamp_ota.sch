@@ -190,15 +190,15 @@ T {tail B, 14 uA} -290 -820 0 0 0.25 0.25 {}
 T {160/2.5, weak inversion,
 area for matching} -1060 -440 0 1 0.25 0.25 {}
 T {19 uA, 130/8 for
-matching and slew} -10 -820 0 1 0.25 0.25 {}
+matching and slew} -40 -820 0 1 0.25 0.25 {}
 T {19 uA, 130/8 for matching and slew} 810 -820 0 0 0.25 0.25 {}
-T {64/4 cascode} -10 -660 0 1 0.25 0.25 {}
+T {64/4 cascode} -40 -660 0 1 0.25 0.25 {}
 T {64/4 cascode} 810 -660 0 0 0.25 0.25 {}
 T {50/2 cascode, L for
-output resistance} -10 -310 0 1 0.25 0.25 {}
+output resistance} -40 -310 0 1 0.25 0.25 {}
 T {50/2 cascode} 810 -310 0 0 0.25 0.25 {}
 T {50/4 sink, gm for the
-CM loop, low vdsat} -10 -10 0 1 0.25 0.25 {}
+CM loop, low vdsat} -40 -10 0 1 0.25 0.25 {}
 T {50/4 sink} 810 -10 0 0 0.25 0.25 {}
 T {2.5 uA} 510 -820 0 0 0.25 0.25 {}
 T {density of
