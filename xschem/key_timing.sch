@@ -1023,10 +1023,10 @@ T {2/2 mirror} 5360 120 0 0 0.2 0.2 {}
 T {1/2, 1 uA} 6030 -80 0 0 0.2 0.2 {}
 T {4/2, twice
 the load} 6030 90 0 0 0.2 0.2 {}
-T {0.5/8 slow fall} 6610 90 0 0 0.2 0.2 {}
+T {0.5/8 slow fall} 6525 130 0 0 0.2 0.2 {}
 T {0.2 pF} 6670 140 0 0 0.2 0.2 {}
 T {restart} 7320 -240 0 0 0.3 0.3 {}
-T {0.5/16 slow fall} 7410 90 0 0 0.2 0.2 {}
+T {0.5/16 slow fall} 7325 130 0 0 0.2 0.2 {}
 T {0.4 pF} 7470 140 0 0 0.2 0.2 {}
 T {CSYNC} 8820 -240 0 0 0.3 0.3 {}
 T {10/4 for 100 fF} 9390 -80 0 0 0.2 0.2 {}
@@ -1068,7 +1068,7 @@ operating point finds the key released.} 6270 1060 0 0 0.2 0.2 {}
 T {1/4 and 1/4, a long l limits
 the current while the RC
 crosses the threshold} 6900 900 0 0 0.2 0.2 {}
-T {key gate and drivers} 7790 640 0 0 0.3 0.3 {}
-T {key gate, 6/0.5 in series} 7880 680 0 0 0.2 0.2 {}
+T {key gate and drivers} 7580 640 0 1 0.3 0.3 {}
+T {key gate, 6/0.5 in series} 7580 680 0 1 0.2 0.2 {}
 T {2/0.5} 7880 1170 0 0 0.2 0.2 {}
 T {15/6 drivers} 9380 920 0 0 0.2 0.2 {}
