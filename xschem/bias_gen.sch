@@ -47,7 +47,7 @@ T {PTAT multiplier, n VT ln 8 / R1} 380 -790 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -600 0 0 {name=MP2 W=5 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 T {5/10 mirror,
 long for output
-resistance} 445 -612 0 0 0.2 0.2 {}
+resistance} 495 -602 0 0 0.2 0.2 {}
 N 420 -630 420 -700 {lab=VDD}
 C {devices/lab_pin.sym} 420 -600 0 1 {name=l12 sig_type=std_logic lab=VDD}
 N 380 -600 360 -600 {lab=PB}
@@ -115,7 +115,7 @@ N 620 360 1500 360 {lab=NS}
 N 1500 360 1500 400 {lab=NS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 430 0 0 {name=R1 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {80 um, sets the PTAT
-half to 1 uA} 1525 418 0 0 0.2 0.2 {}
+half to 1 uA} 1625 458 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1480 430 0 0 {name=l22 sig_type=std_logic lab=VSS}
 N 1500 460 1500 520 {lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -600 0 0 {name=MP1 W=5 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -130,7 +130,7 @@ C {devices/lab_wire.sym} 420 100 0 1 {name=l25 sig_type=std_logic lab=NB}
 C {devices/lab_wire.sym} 1000 360 0 1 {name=l26 sig_type=std_logic lab=NS}
 T {VGS / R2} 1560 -790 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -600 0 0 {name=MP3 W=5 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {PTAT copy into MA} 1645 -612 0 0 0.2 0.2 {}
+T {PTAT copy into MA} 1645 -642 0 0 0.2 0.2 {}
 N 1620 -630 1620 -700 {lab=VDD}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=l27 sig_type=std_logic lab=VDD}
 N 1580 -600 1560 -600 {lab=PB}
@@ -152,7 +152,7 @@ N 1560 400 1560 300 {lab=VG}
 N 1560 300 1950 300 {lab=VG}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1950 330 0 0 {name=R2A L=287.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {two of 287.5 um,
-1.44 uA at tt} 1975 318 0 0 0.2 0.2 {}
+1.44 uA at tt} 1985 288 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1950 430 0 0 {name=R2B L=287.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1930 330 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1930 430 0 0 {name=l31 sig_type=std_logic lab=VSS}
@@ -171,13 +171,13 @@ C {devices/lab_wire.sym} 1820 -250 0 1 {name=l34 sig_type=std_logic lab=PC}
 C {devices/lab_wire.sym} 1700 300 0 1 {name=l35 sig_type=std_logic lab=VG}
 T {sum and outputs} 2080 -790 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -600 0 0 {name=MP5 W=5 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {PTAT copy} 2145 -612 0 0 0.2 0.2 {}
+T {PTAT copy} 2145 -642 0 0 0.2 0.2 {}
 N 2120 -630 2120 -700 {lab=VDD}
 C {devices/lab_pin.sym} 2120 -600 0 1 {name=l36 sig_type=std_logic lab=VDD}
 N 2080 -600 2060 -600 {lab=PB}
 N 2060 -600 2060 -660 {lab=PB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2250 -600 0 0 {name=MP6 W=5 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {CTAT copy} 2295 -612 0 0 0.2 0.2 {}
+T {CTAT copy} 2315 -602 0 0 0.2 0.2 {}
 N 2270 -630 2270 -700 {lab=VDD}
 C {devices/lab_pin.sym} 2270 -600 0 1 {name=l37 sig_type=std_logic lab=VDD}
 N 2230 -600 2210 -600 {lab=PC}
@@ -197,7 +197,7 @@ T {4/4 diode, 2.5 uA} 2225 430 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 2200 -250 0 1 {name=l39 sig_type=std_logic lab=NO}
 T {reference up} 2460 -790 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -600 0 0 {name=MPC W=2.5 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {half of the CTAT current} 2545 -612 0 0 0.2 0.2 {}
+T {half of the CTAT current} 2525 -572 0 0 0.2 0.2 {}
 N 2520 -630 2520 -700 {lab=VDD}
 C {devices/lab_pin.sym} 2520 -600 0 1 {name=l40 sig_type=std_logic lab=VDD}
 N 2480 -600 2460 -600 {lab=PC}
@@ -205,7 +205,7 @@ N 2460 -600 2460 -680 {lab=PC}
 N 2520 -570 2520 -30 {lab=LEVEL}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2520 0 0 0 {name=RC1 L=280 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {5 x 280 um, LEVEL is
-1.25 x VG when up} 2545 -12 0 0 0.2 0.2 {}
+1.25 x VG when up} 2675 -12 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2500 0 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2520 80 0 0 {name=RC2 L=280 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 80 0 0 {name=l42 sig_type=std_logic lab=VSS}
@@ -225,12 +225,12 @@ N 2600 -100 2600 400 {lab=LEVEL}
 N 2600 400 2630 400 {lab=LEVEL}
 C {devices/lab_wire.sym} 2520 -250 0 1 {name=l46 sig_type=std_logic lab=LEVEL}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2650 400 0 0 {name=MC W=20 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-T {20/2 like MA} 2695 388 0 0 0.2 0.2 {}
+T {20/2 like MA} 2685 358 0 0 0.2 0.2 {}
 N 2670 430 2670 520 {lab=VSS}
 C {devices/lab_pin.sym} 2670 400 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2650 -600 0 0 {name=MPR W=0.42 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 T {0.42/10,
-about 0.1 uA} 2695 -612 0 0 0.2 0.2 {}
+about 0.1 uA} 2765 -612 0 0 0.2 0.2 {}
 N 2670 -630 2670 -700 {lab=VDD}
 C {devices/lab_pin.sym} 2670 -600 0 1 {name=l48 sig_type=std_logic lab=VDD}
 N 2630 -600 2610 -600 {lab=PB}
@@ -240,7 +240,7 @@ C {devices/lab_wire.sym} 2670 -250 0 1 {name=l49 sig_type=std_logic lab=REF_LOW}
 T {supply up} 2960 -790 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3000 -560 0 0 {name=RS1 L=260 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {3 x 260 um, 1.7 V below
-VDD when up} 3025 -572 0 0 0.2 0.2 {}
+VDD when up} 3025 -532 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2980 -560 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3000 -460 0 0 {name=RS2 L=260 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2980 -460 0 0 {name=l51 sig_type=std_logic lab=VSS}
@@ -266,7 +266,7 @@ N 3110 400 3110 0 {lab=SUPPLY_SENSE}
 N 3110 0 3000 0 {lab=SUPPLY_SENSE}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3150 -600 0 0 {name=MPQ W=0.42 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 T {0.42/10,
-about 0.1 uA} 3195 -612 0 0 0.2 0.2 {}
+about 0.1 uA} 3265 -612 0 0 0.2 0.2 {}
 N 3170 -630 3170 -700 {lab=VDD}
 C {devices/lab_pin.sym} 3170 -600 0 1 {name=l56 sig_type=std_logic lab=VDD}
 N 3130 -600 3110 -600 {lab=PB}
@@ -298,7 +298,7 @@ N 3470 370 3470 340 {lab=GOOD_RC}
 N 2820 340 3760 340 {lab=GOOD_RC}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -600 0 0 {name=MPG W=0.42 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 T {0.42/10, about 0.1 uA
-into 0.2 pF, 3 us delay} 3645 -612 0 0 0.2 0.2 {}
+into 0.2 pF, 3 us delay} 3635 -652 0 0 0.2 0.2 {}
 N 3620 -630 3620 -700 {lab=VDD}
 C {devices/lab_pin.sym} 3620 -600 0 1 {name=l61 sig_type=std_logic lab=VDD}
 N 3580 -600 3560 -600 {lab=PB}
@@ -308,7 +308,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 430 0 0 {name=CG W=10 L=10 MF=1 model=cap
 N 3700 400 3700 340 {lab=GOOD_RC}
 N 3700 460 3700 520 {lab=VSS}
 C {devices/lab_wire.sym} 3620 -250 0 1 {name=l62 sig_type=std_logic lab=GOOD_RC}
-T {pull-downs 1/1, 4/1 and 1/1} 2800 470 0 0 0.15 0.15 {}
+T {pull-downs 1/1, 4/1 and 1/1} 2830 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3800 -600 0 0 {name=MPI1 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 N 3820 -630 3820 -700 {lab=VDD}
 C {devices/lab_pin.sym} 3820 -600 0 1 {name=l63 sig_type=std_logic lab=VDD}
