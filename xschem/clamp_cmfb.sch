@@ -28,7 +28,9 @@ N -90 -430 -120 -430 {}
 N 120 -400 90 -400 {}
 N 90 -400 90 -430 {}
 N 90 -430 120 -430 {}
-N 160 -400 200 -400 {}
+N 160 -400 220 -400 {}
+N 220 -400 220 -700 {}
+N -800 -700 220 -700 {}
 N -120 -370 -120 100 {}
 N -120 100 -120 300 {}
 N -120 300 -120 440 {}
@@ -59,22 +61,16 @@ N -600 480 -500 480 {}
 N -500 480 -420 480 {}
 N -600 -420 -600 -390 {}
 N -600 -390 -600 -360 {}
-N -600 -390 -680 -390 {}
 N -600 -300 -600 -270 {}
 N -600 -270 -600 -240 {}
-N -600 -270 -680 -270 {}
 N -600 -180 -600 -150 {}
 N -600 -150 -600 -120 {}
-N -600 -150 -680 -150 {}
 N -600 360 -600 390 {}
 N -600 390 -600 420 {}
-N -600 390 -680 390 {}
 N -600 240 -600 270 {}
 N -600 270 -600 300 {}
-N -600 270 -680 270 {}
 N -600 120 -600 150 {}
 N -600 150 -600 180 {}
-N -600 150 -680 150 {}
 N -600 -60 -600 0 {}
 N -600 0 -600 60 {}
 N -420 -270 -420 -480 {}
@@ -86,8 +82,6 @@ N -500 0 -420 0 {}
 N -420 0 -200 0 {}
 N -200 0 -200 -400 {}
 N -200 -400 -160 -400 {}
-N 0 -570 60 -570 {}
-N -120 100 -170 100 {}
 C {devices/ipin.sym} -800 -480 0 0 {name=p1 lab=OAP}
 C {devices/ipin.sym} -800 480 0 0 {name=p2 lab=OAN}
 C {devices/ipin.sym} -800 -700 0 0 {name=p3 lab=VCM}
@@ -101,7 +95,6 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} -20 -620 0 0 {name=MT W=9.6 L=4 nf=1 mult=1 
 C {devices/lab_pin.sym} 30 -620 0 1 {name=l2 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -140 -400 0 0 {name=M1 W=12 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 -400 0 1 {name=M2 W=12 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -400 0 1 {name=l3 lab=VCM}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 500 0 1 {name=MD1 W=6 L=10.2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 500 0 0 {name=MD2 W=6 L=10.2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 1 0 {name=RF W=0.35 L=4700 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -135,5 +128,4 @@ T {the operating point converges} 180 290 0 0 0.25 0.25 {}
 T {4.7 MOhm segments, DM gain} -760 -520 0 0 0.25 0.25 {}
 T {1 pF bypass} -390 -190 0 0 0.25 0.25 {}
 T {1 pF bypass} -390 290 0 0 0.25 0.25 {}
-T {Cw: estimated wire loads, Cbp: MIM bottom plates at 2 %} -780 620 0 0 0.25 0.25 {}
 T {wire to the OTA sinks} 420 -40 0 0 0.25 0.25 {}
