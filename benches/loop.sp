@@ -155,5 +155,15 @@ echo "dm_pm_open_deg = $fig_dm_pm_open"
 echo "cm_ugf_open_mhz = $fig_cm_ugf_open"
 echo "cm_pm_open_deg = $fig_cm_pm_open"
 
+* broken-loop gain of the keyed loops, for the datasheet's plots
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+let dm_db = ac2.lg_db
+let dm_phase_deg = ac2.lg_ph - 180
+let cm_db = ac4.lg_db
+let cm_phase_deg = ac4.lg_ph - 180
+wrdata loop.txt dm_db dm_phase_deg cm_db cm_phase_deg
+
 .endc
 .end
