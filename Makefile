@@ -20,7 +20,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_hot_high ff_cold_low ff_hot_3v0 tt_high tt_low
 
-.PHONY: all setup netlists corners test channel blocks crossings robustness check clean layout layout-png
+.PHONY: all setup netlists corners test channel blocks crossings robustness check clean layout layout-png \
+        plots datasheet
 all: netlists corners
 
 # python packages of the measurements and tests
@@ -70,6 +71,33 @@ layout-png: doc/layout_core.png
 
 doc/layout_core.png: build/gds/clamp_core.gds layout/render.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd width=900 -r layout/render.py
+
+# the datasheet's plots: each bench once at the corners that its plot needs, one signoff sim
+# at a time since each runs up to three ngspice; the command is kept for the plot's caption
+SIM := signoff sim signoff/sync_clamp.toml
+PLOT_RUNS := lockin recovery loop tip_temperature tip_corners
+PLOT_RUN_lockin := $(SIM) lockin --corner tt,ss_cold,ff_hot --at first_sync=20u --samples 0 -j 3
+PLOT_RUN_recovery := $(SIM) recovery --corner tt,ss_cold,ff_hot --at vstep=0.5,-0.5 --samples 0 -j 3
+PLOT_RUN_loop := $(SIM) loop --corner tt,ss_cold,ff_hot -j 3
+PLOT_RUN_tip_temperature := $(SIM) tip --corner tt --at temp=-40,0,27,85,125 --samples 0 -j 3
+PLOT_RUN_tip_corners := $(SIM) tip --corner ss_cold,ff_hot --samples 0 -j 2
+
+plots: setup netlists layout
+	@mkdir -p build/plots
+	@$(foreach run,$(PLOT_RUNS),rm -f build/plots/$(run).command && \
+	    echo '$(PLOT_RUN_$(run)) --out build/plots/$(run)' && \
+	    $(PLOT_RUN_$(run)) --out build/plots/$(run) && \
+	    echo '$(PLOT_RUN_$(run)) --out build/plots/$(run)' > build/plots/$(run).command && ) true
+	python3 tools/plots.py lockin recovery loop temperature schematics
+
+# characteristics tables of doc/datasheet.md from a sign-off run's figures, which must be given
+# with the run's commit, for example
+# make datasheet DATASHEET_COMMIT=ed0cc18 DATASHEET_VALUES=/elsewhere/build/signoff/sync_clamp/spec/values.csv
+DATASHEET_VALUES ?= build/signoff/sync_clamp/spec/values.csv
+DATASHEET_COMMAND ?= signoff run signoff/sync_clamp.toml -j 4
+datasheet:
+	@test -n "$(DATASHEET_COMMIT)" || { echo "give DATASHEET_COMMIT, the commit of the sign-off run"; exit 1; }
+	python3 tools/datasheet.py $(DATASHEET_VALUES) --commit $(DATASHEET_COMMIT) --command '$(DATASHEET_COMMAND)'
 
 test: setup netlists
 	python3 -m pytest -q tests

@@ -23,8 +23,9 @@ class Pulse:
     end: float
 
 
-def read_table(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, names, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, over its
+    scale (time, or the frequency of an ac run)."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -32,7 +33,7 @@ def read_table(path, names):
     if len(lines) < 3:
         raise MeasurementError(f"{path}: no data")
     header = lines[0].split()
-    missing = [name for name in ["time", *names] if name not in header]
+    missing = [name for name in [scale, *names] if name not in header]
     if missing:
         raise MeasurementError(f"{path}: no column {', '.join(missing)}")
 
@@ -49,10 +50,9 @@ def read_table(path, names):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: a value is not finite")
 
-    time = data[:, header.index("time")]
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time runs backwards")
-    return {name: data[:, header.index(name)] for name in ["time", *names]}
+    if np.any(np.diff(data[:, header.index(scale)]) < 0):
+        raise MeasurementError(f"{path}: {scale} runs backwards")
+    return {name: data[:, header.index(name)] for name in [scale, *names]}
 
 
 def crossings(t, v, level, direction):

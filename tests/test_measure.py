@@ -151,6 +151,17 @@ def test_read_table_refuses_missing_and_garbled_input(tmp_path):
         measure.read_table(path, ["v(a)"])
 
 
+def test_read_table_over_frequency(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("frequency dm_db\n1 60\n10 40\n100 20\n")
+    table = measure.read_table(path, ["dm_db"], scale="frequency")
+    assert list(table["frequency"]) == [1, 10, 100] and list(table["dm_db"]) == [60, 40, 20]
+    with pytest.raises(MeasurementError, match="no column time"):
+        measure.read_table(path, ["dm_db"])
+    path.write_text("frequency dm_db\n1 60\n100 40\n10 20\n")
+    with pytest.raises(MeasurementError, match="frequency runs backwards"):
+        measure.read_table(path, ["dm_db"], scale="frequency")
+
 def test_csync_offsets_by_edge_and_sign():
     syncs = [Sync(LEAD + n * 64e-6, LEAD + n * 64e-6 + 3.92e-6, LEAD + n * 64e-6 + 4e-6) for n in range(3)]
     csync = [Pulse(s.lead50 + 0.1e-6, s.trail50 - 0.05e-6) for s in syncs]

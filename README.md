@@ -58,7 +58,8 @@ estimated wire loads. signoff's own table marks every row "on the schematic" bec
 five cells. Each figure is the worst over the three sign-off corners (tt 3.3 V 27 C, ss_cold
 3.0 V -40 C with high R and C, ff_hot 3.6 V 125 C with low R and C) unless its row names
 fewer. The verdict of that run is SIGNOFF OPEN: every row is met but model_agreement, whose
-model is not built, so nothing is signed off.
+model is not built, so nothing is signed off. The [datasheet](doc/datasheet.md) gives the same
+run's figures as minimum, typical and maximum over the corners, with the main curves.
 
 | Row | Limit | Worst figure | Where | Core netlist | Bench |
 |---|---|---|---|---|---|
@@ -136,6 +137,8 @@ Each of these commands does its own set-up on a fresh machine:
 | `make crossings` | runs the block benches and the whole-IP benches at five crossings beyond the sign-off corners and writes doc/crossings.md (about 25 minutes on two threads) |
 | `make robustness` | runs PAL and NTSC lines, colour bars, a vertical interval, an 80% sync and the tip with stiff references, and writes doc/robustness.md (about 30 minutes on two threads) |
 | `make check` | netlists the cells, runs the project's tests, draws the core, then `signoff run` on every configuration, and prints `signoff/pending` |
+| `make plots` | runs the lockin, recovery, loop and tip benches by `signoff sim` at the corners the datasheet's plots need (about 20 minutes on three threads), then draws doc/plots with `tools/plots.py`, the core cells' schematics included |
+| `make datasheet DATASHEET_COMMIT=C` | writes the characteristics tables of doc/datasheet.md from the figures of a sign-off run on commit C, by default build/signoff/sync_clamp/spec/values.csv |
 
 `make check` is the test command, and `.ci/run` runs it. A whole `.ci/run` in a fresh clone
 with an empty HOME took 14 min 27 s of wall time (84 CPU minutes) on this machine's 8 cores,
@@ -154,6 +157,6 @@ commit ed0cc18 given above.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the Magic script that draws the core, and the KLayout scripts that split and render it |
 | runs/ | the crossings and robustness configurations, kept out of signoff/ so that CI does not run them |
-| tools/ | corner headers, the crossings and robustness runner, and the block-figure check |
+| tools/ | corner headers, the crossings and robustness runner, the block-figure check, and the datasheet's plots and tables |
 | tests/ | the project's tests, their cases, and the planted faults in tests/faults |
-| doc/ | design review, design notes, the crossings and robustness tables and the layout plot |
+| doc/ | datasheet and its plots, design review, design notes, the crossings and robustness tables and the layout plot |
