@@ -146,7 +146,7 @@ def loop_table(folder):
 
 def lockin():
     band = limit("lockin_settle", "max")
-    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    figure, axes = plt.subplots(figsize=(7.6, 4.0))
     for corner, _, folder in one_each(folders("lockin", "lockin")):
         lines, tips, target = held_tips(folder, "lockin")
         error = (tips - target) * 1e3
@@ -227,14 +227,14 @@ def tip_figures(run):
 
 
 def temperature():
-    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    figure, axes = plt.subplots(figsize=(7.6, 4.0))
     sweep = sorted(tip_figures("tip_temperature"), key=lambda point: point[2])
     if len({(corner, supply) for corner, supply, _, _ in sweep}) != 1:
         raise MeasurementError("the temperature sweep is not at one corner and supply")
     axes.plot([point[2] for point in sweep], [point[3] for point in sweep], "o-", color=COLOURS[sweep[0][0]],
-              label=f"{sweep[0][0]}, {sweep[0][1]:g} V")
+              label=f"{sweep[0][0]}, {sweep[0][1]:.1f} V")
     for corner, supply, degrees, error in tip_figures("tip_corners"):
-        axes.plot(degrees, error, "s", color=COLOURS[corner], markersize=7, label=f"{corner}, {supply:g} V")
+        axes.plot(degrees, error, "s", color=COLOURS[corner], markersize=7, label=f"{corner}, {supply:.1f} V")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("held tip error, nominal (mV)")
     axes.set_title("Held differential tip against the target, without mismatch", fontsize=9)

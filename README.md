@@ -137,7 +137,7 @@ Each of these commands does its own set-up on a fresh machine:
 | `make crossings` | runs the block benches and the whole-IP benches at five crossings beyond the sign-off corners and writes doc/crossings.md (about 25 minutes on two threads) |
 | `make robustness` | runs PAL and NTSC lines, colour bars, a vertical interval, an 80% sync and the tip with stiff references, and writes doc/robustness.md (about 30 minutes on two threads) |
 | `make check` | netlists the cells, runs the project's tests, draws the core, then `signoff run` on every configuration, and prints `signoff/pending` |
-| `make plots` | runs the lockin, recovery, loop and tip benches by `signoff sim` at the corners the datasheet's plots need (about 20 minutes on three threads), then draws doc/plots with `tools/plots.py`, the core cells' schematics included |
+| `make plots` | runs the lockin, recovery, loop and tip benches by `signoff sim` at the corners the datasheet's plots need (about 10 minutes on three threads), then draws doc/plots with `tools/plots.py`, the core cells' schematics included |
 | `make datasheet DATASHEET_COMMIT=C` | writes the characteristics tables of doc/datasheet.md from the figures of a sign-off run on commit C, by default build/signoff/sync_clamp/spec/values.csv |
 
 `make check` is the test command, and `.ci/run` runs it. A whole `.ci/run` in a fresh clone
