@@ -58,6 +58,9 @@ def test_missing_file_and_column_fail(tmp_path):
     values.write_text("row,where,value,netlist\ndroop,ff_hot,0.75,schematic\n")
     with pytest.raises(Fault, match="no column unit"):
         tables(values)
+    values.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(Fault, match="no figure"):
+        tables(values)
 
 
 @pytest.mark.parametrize("line, message", [

@@ -72,15 +72,18 @@ class Fault(Exception):
 def configuration(path):
     """Corners, benches, drawn cells and rows of a sign-off configuration and the files it includes."""
     merged = {"corner": [], "bench": [], "cell": [], "spec": []}
-    pending = [path]
-    while pending:
-        name = pending.pop(0)
+    queue = [path]
+    while queue:
+        name = queue.pop(0)
         file = ROOT / name
         if not file.is_file():
             raise Fault(f"{name}: no such file")
-        data = tomllib.loads(file.read_text())
+        try:
+            data = tomllib.loads(file.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise Fault(f"{name}: {error}") from None
         include = data.get("include", [])
-        pending += [include] if isinstance(include, str) else include
+        queue += [include] if isinstance(include, str) else include
         for key in merged:
             merged[key] += data.get(key, [])
     if not merged["corner"] or not merged["spec"]:
@@ -114,6 +117,8 @@ def read_values(path):
             if not line["row"] or not where:
                 raise Fault(f"{path}:{number}: cannot read row {line['row']!r} at {line['where']!r}")
             lines.append((line["row"], where[1], where[2].strip(), where[3] or "", value, line["unit"]))
+    if not lines:
+        raise Fault(f"{path}: no figure")
     return lines
 
 
