@@ -1,0 +1,279 @@
+# rebase-clamp datasheet
+
+rebase-clamp is a keyed sync-tip clamp with sync separation for the composite-video input of
+an automotive camera receiver. It is built from SKY130 g5v0d10v5 devices on one 3.0 to 3.6 V
+supply, has no clock, and needs no external coupling capacitor. The video pin CVBS and the
+camera ground-sense pin GSENSE each couple through a 16 pF MIM capacitor into the clamped
+pair OUTP and OUTN, which drives the ADC driver. Once a line, inside the sync tip, the pair is
+held so that its difference OUTP - OUTN equals the target VTP - VTN and its common mode
+equals VCM. Between keys the pair floats on its coupling capacitors and carries the video
+with a coupling gain of about 0.86. A comparator slices sync from the pair and gives the
+separated composite sync CSYNC.
+
+```
+           Cc
+  CVBS ───┤├───┬─────────────────────────────────────────────► OUTP
+           Cc  │  ┌──────────────────────────────────────────► OUTN
+ GSENSE ───┤├──┼──┤
+               │  │    clamp_switch          clamp_ota
+               ├──┼───── TG ◄──KEY── OAP ◄── pairs ◄── VTP, VTN
+               │  ├───── TG ◄──KEY── OAN ◄── clamp_cmfb ◄── VCM
+               ▼  ▼
+          chroma_filter ─► sync_slicer ─────────► key_timing ─► KEY, KEYB
+                      └──► undershoot_detector ──►  window      ─► CSYNC
+                                                    watchdog
+                          bias_gen ─► every block
+```
+
+## Design
+
+### Keyed loop
+
+A fully differential folded-cascode OTA (clamp_ota) drives the two outputs OAP and OAN. It
+has two PMOS input pairs, one comparing OAP with VTP and the other OAN with VTN, so each pair
+works near balance whatever the target. A continuous-time common-mode feedback (clamp_cmfb)
+senses OAP and OAN through res_high_po resistors and drives the OTA's current sinks, which
+holds the common mode of the outputs at VCM. The CMFB senses the OTA outputs and never the
+floating pair, because a resistor across the pair would discharge it during the hold. A fixed
+3 pF MIM capacitor on each OTA output keeps the keyed and unkeyed loads close enough for one
+compensation to serve both states.
+
+The key (KEY, with its complement KEYB) closes one transmission gate per node (clamp_switch),
+each with half-size dummies that cancel most of its charge injection. The key is a fixed window
+of about 1.4 us that closes on the sync leading edge and opens on the flat of the tip, so the
+held level is never taken on an edge. The loop settles the pair within the window, and the
+level it leaves is the held tip of that line.
+
+### Sync separation
+
+The slicer (sync_slicer) sees the pair through a first-order RC low-pass (chroma_filter),
+which keeps the colour burst and colour bars clear of the slice level. It is a two-stage
+comparator with positive-feedback hysteresis, and its slice level lies between the tip and
+blanking, derived from VTP and VTN. Its output starts each key window in key_timing and is
+buffered to CSYNC, which is low during sync.
+
+### Acquisition
+
+Two aids bring the clamp to lock from any state, and neither acts in a locked line. The
+undershoot detector (undershoot_detector) keys the switches whenever the pair lies more than
+about 50 mV below the target, so a tip that sits too low is pulled straight up, as a diode
+clamp would. This covers a negative input step. The key-loss watchdog starts a window when no
+key has begun for 93 us, which recovers a signal that lies wholly above the slice level after a
+positive step. Lock-in and recovery are shown under typical curves below.
+
+### Power-up
+
+The beta-multiplier reference (bias_gen) is flat in temperature to first order and has a
+start-up circuit. Every key is held off until its BIAS_GOOD output is asserted. A power-up key
+of about 20 us then lets the CMFB bring the common mode to VCM and the keyed loop set the
+difference from any state of the pair, including a discharged pair under a full-white field.
+Normal keying follows from the next sync.
+
+## Application
+
+OUTP and OUTN connect directly to the differential input of the ADC driver. The pair has no
+DC path of its own between keys, so it must be loaded by capacitance only. Any DC current
+drawn from OUTP or OUTN discharges the held level during the line. The characteristics below
+are given with 2 pF on each output.
+
+VTP, VTN and VCM are references that the user drives. VTP - VTN sets the held differential tip
+level and VCM the common mode of the pair. The nominal target is VTP - VTN = -0.5 V with a
+common mode of 1.1 V, and VCM = 1.1 V from the ADC. In a locked line, with a coupling gain of
+0.86, the pair then sits at the following levels.
+
+| Input level | OUTP - OUTN (V) | OUTP (V) | OUTN (V) |
+|---|---|---|---|
+| sync tip | -0.50 | 0.85 | 1.35 |
+| blanking | -0.24 | 1.11 | 1.35 |
+| peak white | +0.36 | 1.71 | 1.35 |
+
+The testbenches drive the three references through 1 kohm, so the held tip error includes the
+loading of a source of that resistance. CVBS and GSENSE are driven from 75 ohm with no external
+coupling capacitor.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| CVBS | input | composite video, 1 Vpp, DC level 0.3 to 1.5 V, from 75 ohm |
+| GSENSE | input | camera ground sense, from 75 ohm |
+| OUTP, OUTN | output | clamped pair, each loaded with 2 pF |
+| VTP, VTN | input | target pair, VTP - VTN = -0.5 V, common mode 1.1 V, at most 0.25 uA drawn |
+| VCM | input | common-mode reference, 1.1 V |
+| CSYNC | output | separated composite sync, low during sync, 3.3 V CMOS |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -40 | 27 | 125 | C |
+| CVBS amplitude, sync tip to peak white | | 1 | | Vpp |
+| CVBS DC level | 0.3 | | 1.5 | V |
+| Source resistance of CVBS and GSENSE | | 75 | | ohm |
+| Load on each of OUTP and OUTN | | 2 | | pF |
+| Line period | 63.5 | | 64 | us |
+| Sync width | 4 | | 5 | us |
+| Front porch and sync | 6.2 | | 6.4 | us |
+
+The characteristics are given at three sign-off corners.
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 3.3 | 27 | typical |
+| ss_cold | slow | 3.0 | -40 | high |
+| ff_hot | fast | 3.6 | 125 | low |
+
+## Electrical characteristics
+
+Every figure below comes from a simulation in ngspice. The four parts of the core
+(coupling_cap, clamp_ota, clamp_cmfb and clamp_switch) are drawn by `layout/clamp_core.tcl`,
+and a sign-off run simulates them from their extracted layouts in every testbench that
+contains them, as the source column of each table shows. bias_gen, chroma_filter,
+sync_slicer, undershoot_detector and key_timing are not drawn and are always simulated from
+their schematics, with junction areas and estimated wire loads. For that reason signoff's own
+table marks every row "on the schematic". No figure comes from the model yet. A sampled row
+runs 12 mismatch samples with fixed seeds at each corner, and every other figure is nominal.
+
+<!-- characteristics: generated by tools/datasheet.py, edit the generator and not these tables -->
+The tables of this section are generated by `make datasheet` (tools/datasheet.py) from the
+figures of `signoff run signoff/sync_clamp.toml -j 4` on commit ed0cc18. Typical is the figure
+at tt, and minimum and maximum are taken over the sign-off corners. A sampled row gives its
+statistic at each corner as the run gives it, so mean ± 3 sigma appears as two figures. The
+source names the bench and says, from the cells of its run folders, whether it simulated the
+four core cells from their extracted layouts (core extracted) or every cell from its schematic.
+
+### Clamp accuracy
+
+| Parameter | Row | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|---|
+| Held differential tip against the target | clamp_error | mismatch, mean ± 3 sigma of 12 samples | -6.611 | -6.207 to 10.69 | 11.11 | mV | within ±15 | tip, core extracted |
+| Held differential tip against the target | clamp_error_stretch | mismatch, mean ± 3 sigma of 12 samples | -6.611 | -6.207 to 10.69 | 11.11 | mV | within ±5, stretch | tip, core extracted |
+| Common mode at the tip against VCM | common_mode |  | -0.4299 | -0.2722 | 0.8246 | mV | within ±25 | tip, core extracted |
+| Common mode at the tip against VCM | common_mode_mismatch | mismatch, mean ± 3 sigma of 12 samples | -7.447 | -7.097 to 7.08 | 7.767 | mV | within ±25 | tip, core extracted |
+
+### Acquisition
+
+| Parameter | Row | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|---|
+| Key faults after power-up, from the third line | lockin_keys |  | 0 | 0 | 0 |  | at most 0 | lockin, core extracted |
+| Key faults after power-up, from the third line | lockin_ramp_keys | first sync 3 us into the supply ramp | 0 | 0 | 0 |  | at most 0 | lockin, core extracted |
+| Held tip against its final level after power-up, from the third line | lockin_settle |  | 0.01369 | 0.02096 | 0.0375 | mV | at most 5 | lockin, core extracted |
+| Held tip against its final level after a CVBS step, from the third sync | recovery | CVBS step of +0.5 V | 0.006482 | 0.02276 | 0.08284 | mV | at most 5 | recovery, core extracted |
+| Held tip against its final level after a CVBS step, from the third sync | recovery | CVBS step of -0.5 V | 0.004599 | 0.005185 | 0.04415 | mV | at most 5 | recovery, core extracted |
+| Key faults after a CVBS step, from the third sync | recovery_keys | CVBS step of +0.5 V | 0 | 0 | 0 |  | at most 0 | recovery, core extracted |
+| Key faults after a CVBS step, from the third sync | recovery_keys | CVBS step of -0.5 V | 0 | 0 | 0 |  | at most 0 | recovery, core extracted |
+| Undershoot threshold below the target | undershoot_threshold | mismatch, mean ± 3 sigma of 12 samples | 29.13 | 36.95 to 57.84 | 61.87 | mV | at least 20 | under, schematic |
+
+### Hold
+
+| Parameter | Row | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|---|
+| Change of the held level over 60 us of hold | droop | ff_hot only | 0.7747 |  | 0.7747 | mV | at most 8 | droop, core extracted |
+
+### Loop stability
+
+| Parameter | Row | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|---|
+| Phase margin of the differential loop, switches closed | dm_phase_margin |  | 92.64 | 93.21 | 94.39 | deg | at least 55 | loop, core extracted |
+| Phase margin of the common-mode loop, switches closed | cm_phase_margin |  | 56.96 | 64.52 | 71.43 | deg | at least 55 | loop, core extracted |
+| Phase margin of the differential loop, switches open | dm_phase_margin_open |  | 88.85 | 89.05 | 89.36 | deg | at least 55 | loop, core extracted |
+| Phase margin of the common-mode loop, switches open | cm_phase_margin_open |  | 87.38 | 94.26 | 100.4 | deg | at least 55 | loop, core extracted |
+| Low-frequency gain of the differential loop | dm_loop_gain |  | 60.7 | 64.43 | 66.45 | dB | at least 60 | loop, core extracted |
+| Crossover of the common-mode loop | cm_crossover |  | 0.5878 | 0.6274 | 0.6587 | MHz | at least 0.5 | loop, core extracted |
+
+### Whole channel and supply
+
+| Parameter | Row | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|---|
+| Line errors of the whole channel | function_typical | tt only | 0 | 0 | 0 |  | at most 0 | channel, core extracted |
+| Line errors of the whole channel | function |  | 0 | 0 | 0 |  | at most 0 | channel, core extracted |
+| CSYNC delay after the sync leading edge | sync_delay |  | 142.2 | 159.3 | 178.5 | ns | at most 100, stretch | channel, core extracted |
+| Supply current, mean over a line | supply_current | tt only | 120.1 | 120.1 | 120.1 | uA | at most 200 | channel, core extracted |
+| Supply current, mean over a line | supply_current_corners |  | 109.2 | 120.1 | 133.8 | uA | at most 200 | channel, core extracted |
+| Bias reference current after a supply ramp | bias_startup | supply ramp of 1 us | 4.392 | 4.919 | 5.437 | uA | at least 1 | startup, schematic |
+| Bias reference current after a supply ramp | bias_startup | supply ramp of 1 ms | 4.609 | 4.993 | 5.447 | uA | at least 1 | startup, schematic |
+
+### Model
+
+| Parameter | Row | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|---|
+| Model against the transistors on the held tip | model_agreement | | | not measured | | mV | at most 3 | no bench model in the configuration |
+<!-- end of characteristics -->
+
+The stretch rows clamp_error_stretch and sync_delay are missed, and signoff/pending records
+the three attempts behind each. The spread of the held tip comes mostly from the mismatch of
+the OTA's input pairs, sinks and top sources. The sync delay includes that of the chroma
+filter, which keeps a blue bar off the slice. The row model_agreement is not measured,
+because the Python model of the held tip error, droop, charge injection and line-to-line
+clamp noise and its testbench are not built yet.
+
+## Typical curves
+
+The plots are drawn by `make plots`, which runs each testbench once at the corners it needs
+with `signoff sim` and then `tools/plots.py`. Each plot names its run (command, corners, commit
+and netlist) in the figure. The held tip of each line is measured as the rows measure it
+(`clamp/post.py`).
+
+![Held tip after power-up](plots/lockin.png)
+
+Held differential tip against the target on each line after power-up into a full-white field,
+with the first sync 20 us after the start of the supply ramp. The shaded band is 5 mV about
+the level of line 6, which the row lockin_settle requires from line 3 on.
+
+![Held tip after a CVBS step](plots/recovery.png)
+
+Held differential tip against that of the first line, around a step of +0.5 V and of -0.5 V on
+CVBS, 40 us after the first sync. After a positive step no sync reaches the slice until the
+watchdog fires during line 2 and clamps the active video. The undershoot detector and the
+sync of line 3 then finish the lock. The figure of line 2 is taken across that watchdog key
+and is not a held level. After a negative step the undershoot detector keys in the next front
+porch. The band is 5 mV about the first line's level, and the row recovery applies from the
+third sync after the step (shaded).
+
+![Loop gain of the keyed loops](plots/loop.png)
+
+Broken-loop gain and phase of the keyed differential loop and the keyed common-mode loop, with
+the switches closed and the pair loaded. Each loop is broken at the OTA inputs or at the CMFB
+output by a series voltage and a shunt current, so the loading on both sides of the cut is
+kept. The dot marks the crossover, and the bar that rises from -180 deg at the crossover spans
+the phase margin.
+
+![Held tip error against temperature](plots/temperature.png)
+
+Held differential tip error against the target from the tip testbench without mismatch, at
+tt and 3.3 V over temperature, and at the ss_cold and ff_hot corners at their own supply,
+temperature and passives.
+
+## Layout
+
+![clamp_core layout](layout_core.png)
+
+clamp_core as drawn by `layout/clamp_core.tcl`, rendered by `make layout-png`. The coupling
+capacitors are built from MIM units interleaved in a common-centroid array inside a ring of
+dummy units, with each unit's top plate on the clamped node and its bottom plate on the pin.
+The OTA's input devices form a common-centroid array, and the two transmission gates are
+mirrored about the core's axis so that the parasitics of OUTP and OUTN match. Each drawn cell
+passes DRC and LVS in a configuration of its own, whose results are given in the README.
+
+## Schematics
+
+The schematics of the core cells are exported from xschem by `make plots`, from the .sch files
+of the commit named in each drawing.
+
+![coupling_cap](plots/schematic_coupling_cap.png)
+
+coupling_cap, the two 16 pF coupling capacitors.
+
+![clamp_switch](plots/schematic_clamp_switch.png)
+
+clamp_switch, a transmission gate for each node with its half-size dummies.
+
+![clamp_ota](plots/schematic_clamp_ota.png)
+
+clamp_ota, the fully differential folded-cascode OTA with its two input pairs.
+
+![clamp_cmfb](plots/schematic_clamp_cmfb.png)
+
+clamp_cmfb, the common-mode sense and error amplifier.
