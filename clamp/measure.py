@@ -24,7 +24,8 @@ class Pulse:
 
 
 def read_table(path, names, scale="time"):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, over its
+    scale (time, the frequency of an ac run or the swept source of a dc run)."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
