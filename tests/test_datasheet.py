@@ -22,8 +22,11 @@ EXPECTED = [
     "at least 1 | startup, schematic |",
     "| Bias reference current after a supply ramp | bias_startup | supply ramp of 1 ms | 4.5 | 5.5 | 6.25 | uA | "
     "at least 1 | startup, schematic |",
-    "| Model against the transistors on the held tip | model_agreement | | | not measured | | mV | at most 3 | "
-    "no bench model in the configuration |",
+    "| Model against the transistors on the held tip | model_agreement |  | 0.05 | 0.05 | 0.25 | mV | at most 3 | "
+    "model bench, core extracted |",
+    "| Held tip error, model | 1.25 | 2.5 | 5 | mV |",
+    "| of which charge at the key's opening | -0.03125 | -0.0625 | -0.125 | mV |",
+    "| Line-to-line clamp noise, rms, estimate from .noise | 40 | 80 | 160 | uV |",
 ]
 
 
@@ -83,6 +86,28 @@ def test_a_row_missing_a_corner_fails(tmp_path):
     values = copy_case(tmp_path)
     values.write_text(values.read_text().replace("bias_startup,ss_cold ramp=1m,4.5,uA,schematic\n", ""))
     with pytest.raises(Fault, match="ramp=1m: no figure at ss_cold"):
+        tables(values)
+
+
+def test_a_row_without_figures_stands_as_not_measured(tmp_path):
+    values = copy_case(tmp_path)
+    kept = [line for line in values.read_text().splitlines() if not line.startswith("model_agreement,")]
+    values.write_text("\n".join(kept) + "\n")
+    text = tables(values)
+    assert ("| Model against the transistors on the held tip | model_agreement | | | not measured | | mV | "
+            "at most 3 | model |") in text.splitlines()
+    assert "| Figure |" not in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda log: log.unlink(), "no such file"),
+    (lambda log: log.write_text(log.read_text().replace("gain = 6000", "gain = 6e3x")), "not a number"),
+    (lambda log: log.write_text(log.read_text().replace("gain = 6000\n", "")), "no gain"),
+])
+def test_a_missing_or_garbled_model_log_fails(tmp_path, change, message):
+    values = copy_case(tmp_path)
+    change(tmp_path / "spec" / "model" / "ff_hot" / "command.log")
+    with pytest.raises(Fault, match=message):
         tables(values)
 
 

@@ -59,6 +59,28 @@ SECTIONS = [
     ]),
 ]
 
+# figures that the model bench prints beside agreement_mv, as (name, parameter, unit)
+MODEL_FIGURES = [
+    ("error_mv", "Held tip error, model", "mV"),
+    ("tip_error_mv", "Held tip error, transistors (one tip run)", "mV"),
+    ("agreement_mv", "Model against the transistors", "mV"),
+    ("static_mv", "of which offset, finite gain and reference shift", "mV"),
+    ("settling_mv", "of which settling left at the end of the key window", "mV"),
+    ("injection_mv", "of which charge at the key's opening", "mV"),
+    ("coupling_mv", "of which the coupling gain's change with level", "mV"),
+    ("leakage_mv", "of which leakage over the hold", "mV"),
+    ("droop_mv", "Droop over 60 us of hold, leakage alone", "mV"),
+    ("noise_uv", "Line-to-line clamp noise, rms, estimate from .noise", "uV"),
+    ("ktc_uv", "kT/C of the two held nodes, rms", "uV"),
+    ("gain", "OTA differential gain at the held level", ""),
+    ("reference_shift_uv", "Target shift at the pins, 1 kohm sources", "uV"),
+    ("tau_ns", "Time constant of the keyed loop's settling tail", "ns"),
+    ("window_ns", "Key window", "ns"),
+    ("cap_p_pf", "Capacitance of OUTP with the key open", "pF"),
+    ("charge_p_fc", "Charge into OUTP as the key opens", "fC"),
+    ("charge_n_fc", "Charge into OUTN as the key opens", "fC"),
+]
+
 STATISTICS = {"3sigma": "mean ± 3 sigma", "sigma": "sigma", "mean": "mean", "sigma/mean": "sigma/mean"}
 TIME_SUFFIX = {"u": "us", "m": "ms", "n": "ns"}
 
@@ -142,6 +164,43 @@ def cell_source(spec_folder, bench, drawn):
     if len(kinds) != 1:
         raise Fault(f"the runs of bench {bench} differ in what they extracted: {'; '.join(sorted(kinds))}")
     return kinds.pop()
+
+
+def printed_figures(log, names):
+    """Figures that a command bench printed as 'name = number' in its log."""
+    if not log.is_file():
+        raise Fault(f"{log}: no such file")
+    found = {}
+    for line in log.read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match and match[1] in names:
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise Fault(f"{log}: {match[1]} = {match[2]} is not a number") from None
+            if not math.isfinite(value):
+                raise Fault(f"{log}: {match[1]} is not finite")
+            found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise Fault(f"{log}: no {', '.join(missing)}")
+    return found
+
+
+def model_table(spec_folder, bench, corners, source):
+    """The model bench's own figures at each corner, from each run folder's command.log."""
+    names = [name for name, _, _ in MODEL_FIGURES]
+    figures = {corner: printed_figures(spec_folder / bench / corner / "command.log", names) for corner in corners}
+    text = ["", textwrap.fill(
+        f"The model bench prints the model's own figures beside agreement_mv at each corner, from the "
+        f"same runs ({source}, in its block runs and in its tip run). The noise is an estimate from .noise, "
+        f"since ngspice has no periodic noise analysis and its devices are silent in transient.", width=96), "",
+        "| Figure | " + " | ".join(corners) + " | Unit |",
+        "|---|" + "---|" * len(corners) + "---|"]
+    for name, parameter, unit in MODEL_FIGURES:
+        text.append(f"| {parameter} | " + " | ".join(number(figures[corner][name]) for corner in corners)
+                    + f" | {unit} |")
+    return text
 
 
 # text of the figures
@@ -283,10 +342,12 @@ def characteristics(values_path, commit, command, config_path=CONFIG):
             elif not row_lines:
                 source = bench
             elif "command" in benches[bench]:
-                source = f"{bench}, model"
+                source = f"{bench} bench, {cell_source(spec_folder, bench, drawn)}"
             else:
                 source = f"{bench}, {cell_source(spec_folder, bench, drawn)}"
             text += table_lines(row, description, row_lines, corners, source)
+            if bench == "model" and row_lines:
+                text += model_table(spec_folder, bench, row.get("corners", corners), source)
     return "\n".join(text)
 
 

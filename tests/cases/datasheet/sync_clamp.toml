@@ -27,3 +27,7 @@ deck = "benches/startup.sp"
 [[bench]]
 name = "channel"
 deck = "benches/channel.sp"
+
+[[bench]]
+name = "model"
+command = "python3 -m clamp.model_bench"
