@@ -193,7 +193,8 @@ def model_table(spec_folder, bench, corners, source):
     figures = {corner: printed_figures(spec_folder / bench / corner / "command.log", names) for corner in corners}
     text = ["", textwrap.fill(
         f"The model bench prints the model's own figures beside agreement_mv at each corner, from the "
-        f"same runs ({source}, in its block runs and in its tip run). The noise is an estimate from .noise, "
+        f"same runs, whose block runs and tip run simulated the cells as the source column says "
+        f"({source}). The noise is an estimate from .noise, "
         f"since ngspice has no periodic noise analysis and its devices are silent in transient.", width=96), "",
         "| Figure | " + " | ".join(corners) + " | Unit |",
         "|---|" + "---|" * len(corners) + "---|"]

@@ -49,7 +49,7 @@ cases that shaped them.
 
 ## Results
 
-The figures below are from one `signoff run signoff/sync_clamp.toml -j 4` on commit ed0cc18.
+The figures below are from one `signoff run signoff/sync_clamp.toml -j 7` on commit 3bfe874.
 The four parts of the core (coupling_cap, clamp_ota, clamp_cmfb, clamp_switch) are simulated
 from their extracted layouts, drawn by `layout/clamp_core.tcl` (each run's `cells.spice` holds
 the extracted subcircuits); bias_gen, chroma_filter, sync_slicer, undershoot_detector and
@@ -57,9 +57,10 @@ key_timing are not drawn and are simulated from their schematics, with junction 
 estimated wire loads. signoff's own table marks every row "on the schematic" because of those
 five cells. Each figure is the worst over the three sign-off corners (tt 3.3 V 27 C, ss_cold
 3.0 V -40 C with high R and C, ff_hot 3.6 V 125 C with low R and C) unless its row names
-fewer. The verdict of that run is SIGNOFF OPEN: every row is met but model_agreement, whose
-model is not built, so nothing is signed off. The [datasheet](doc/datasheet.md) gives the same
-run's figures as minimum, typical and maximum over the corners, with the main curves.
+fewer. The verdict of that run is SIGNOFF PASS: every locked and own row is met, and the two
+stretch rows, which gate nothing, are missed and printed. The [datasheet](doc/datasheet.md)
+gives the same run's figures as minimum, typical and maximum over the corners, with the model's
+own figures and the main curves.
 
 | Row | Limit | Worst figure | Where | Core netlist | Bench |
 |---|---|---|---|---|---|
@@ -79,7 +80,7 @@ run's figures as minimum, typical and maximum over the corners, with the main cu
 | bias_startup, ramps of 1 us and 1 ms | at least 1 uA | 4.39 uA | ss_cold, 1 us | schematic (bias_gen) | startup |
 | clamp_error_stretch (stretch) | within 5 mV | 11.11 mV, missed | ss_cold | extracted | tip |
 | sync_delay (stretch) | at most 100 ns | 178.5 ns, missed | ss_cold | extracted | channel |
-| model_agreement | at most 3 mV | not measured | | | model, not built |
+| model_agreement | at most 3 mV | 0.064 mV | ff_hot | extracted | model |
 | recovery_keys (own row) | 0 | 0 | every corner, both steps | extracted | recovery |
 | supply_current_corners (own row) | at most 200 uA | 133.8 uA | ff_hot | extracted | channel |
 | common_mode_mismatch (own row), 3 sigma of 12 samples | within 25 mV | 7.77 mV | ff_hot | extracted | tip |
@@ -88,9 +89,11 @@ run's figures as minimum, typical and maximum over the corners, with the main cu
 | cm_crossover (own row) | at least 0.5 MHz | 0.588 MHz | ff_hot | extracted | loop |
 | dm_loop_gain (own row) | at least 60 dB | 60.7 dB | ff_hot | extracted | loop |
 
-The planted fault undershoot_degeneration (both degeneration resistors of the undershoot
-detector drawn a tenth as long) is caught in the same run: undershoot_threshold falls to
-0.44 mV at ff_hot.
+Two planted circuit faults are caught in the same run. With undershoot_degeneration (both
+degeneration resistors of the undershoot detector drawn a tenth as long) undershoot_threshold
+falls to 0.44 mV at ff_hot. With ota_bias_mirror (the OTA's bias mirror in bias_gen drawn four
+times too wide) dm_loop_gain falls to 36.9 dB at ff_hot, and the model's held tip error moves
+with it, by +3.3 mV at tt and +6.1 mV at ff_hot (the runs are named in signoff/sync_clamp.toml).
 
 Each drawn cell also has a configuration of kind analog, with DRC, LVS, extraction and one row
 on the extracted cell alone, from `signoff run signoff/CELL.toml -j 4` on commit ed0cc18:
@@ -131,6 +134,7 @@ Each of these commands does its own set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make channel` | netlists the cells and runs the whole channel at typical, printing its figures |
+| `make model` | runs the model bench at typical with the core extracted: the model's block runs, the Python model and one transistor tip run, printing agreement_mv and the model's figures |
 | `make layout` | draws the core with `layout/clamp_core.tcl` in Magic and splits it into one GDS a cell under build/gds (never committed) |
 | `make layout-png` | renders doc/layout_core.png from that GDS with `layout/render.py` |
 | `make blocks` | runs the block benches of `benches/blocks` by plain ngspice, each at the corner its deck names, and fails on any figure its `* expects:` line names and the run did not print |
@@ -152,8 +156,8 @@ commit ed0cc18 given above.
 |---|---|
 | xschem/ | leaf cells, schematics and symbols |
 | spice/ | clamp_core and sync_clamp, hand-written above the leaf cells |
-| benches/ | sign-off benches, and block benches in benches/blocks |
-| clamp/ | the measurements that the benches' post scripts use |
+| benches/ | sign-off benches, block benches in benches/blocks, and the model's block decks in benches/model |
+| clamp/ | the measurements that the benches' post scripts use, the Python model of the held tip (model.py) and its bench (model_bench.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the Magic script that draws the core, and the KLayout scripts that split and render it |
 | runs/ | the crossings and robustness configurations, kept out of signoff/ so that CI does not run them |
