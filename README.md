@@ -145,10 +145,12 @@ Each of these commands does its own set-up on a fresh machine:
 | `make datasheet DATASHEET_COMMIT=C` | writes the characteristics tables of doc/datasheet.md from the figures of a sign-off run on commit C, by default build/signoff/sync_clamp/spec/values.csv |
 
 `make check` is the test command, and `.ci/run` runs it. A whole `.ci/run` in a fresh clone
-with an empty HOME took 14 min 27 s of wall time (84 CPU minutes) on this machine's 8 cores,
-on commit 11812e2. It ended with exit status 0: SIGNOFF PASS for each of the five drawn cells
-and SIGNOFF OPEN for sync_clamp, whose table of figures was identical to that of the run on
-commit ed0cc18 given above.
+with an empty HOME took 14 min 14 s of wall time on this machine's 8 cores, on commit
+eaa44c1. It ended with exit status 0: 131 tests passed, SIGNOFF PASS for each of the five drawn
+cells and for sync_clamp, both planted faults of sync_clamp and the layout fault of clamp_core
+caught, and sync_clamp's figures identical to those of the run on commit 3bfe874 given above.
+The tables of the drawn cells' configurations above are from the earlier run on commit ed0cc18;
+the cells' netlists have not changed since, and this CI run passed each of them again.
 
 ## Layout of the sources
 
