@@ -13,12 +13,7 @@ rcvbs cvbs_src CVBS 75
 vgsense gsense_src 0 0.3
 rgsense gsense_src GSENSE 75
 
-* the next stages: the ADC driver inputs, and the chroma filter into the slicer and detector
-cadcp OUTP 0 2p
-cadcn OUTN 0 2p
-xfilter OUTP OUTN FP FN VSS chroma_filter
-xslicer FP FN VTP VTN sync IBSLICE VDD VSS sync_slicer
-xunder FP FN VTP VTN under IBUND VDD VSS undershoot_detector
+xnext OUTP OUTN VTP VTN IBSLICE IBUND VDD VSS next_stages
 
 * the switches reach the held pair through ammeters
 vqp OUTP SWP 0

@@ -9,9 +9,7 @@ xkey keyin KEY KEYB VDD VSS key_driver
 vnodep OUTP 0 0.85
 vnoden OUTN 0 1.35
 
-xfilter OUTP OUTN FP FN VSS chroma_filter
-xslicer FP FN VTP VTN sync IBSLICE VDD VSS sync_slicer
-xunder FP FN VTP VTN under IBUND VDD VSS undershoot_detector
+xnext OUTP OUTN VTP VTN IBSLICE IBUND VDD VSS next_stages
 xswitch OUTP OUTN OAP OAN KEY KEYB VDD VSS clamp_switch
 xota OAP OAN OAP OAN VTP VTN CMC IBOTA VDD VSS clamp_ota
 xcmfb OAP OAN VCM CMC IBCMFB VDD VSS clamp_cmfb

@@ -19,10 +19,7 @@ tran 2n 8u
 let half = {vdd} / 2
 meas tran key_start when v(key)=half rise=1
 meas tran key_end when v(key)=half fall=1
-meas tran sync_edge when v(sync)=half rise=1
 let window = key_end - key_start
-let delay = key_start - sync_edge
 echo "window_s = $&window"
-echo "key_delay_s = $&delay"
 .endc
 .end

@@ -10,15 +10,8 @@ rcvbs cvbs_src CVBS 75 noisy=0
 vgsense gsense_src 0 0.3
 rgsense gsense_src GSENSE 75 noisy=0
 
-cadcp OUTP 0 2p
-cadcn OUTN 0 2p
-xfilter OUTP OUTN FP FN VSS chroma_filter
-xslicer FP FN VTP VTN sync IBSLICE VDD VSS sync_slicer
-xunder FP FN VTP VTN under IBUND VDD VSS undershoot_detector
-xcap CVBS GSENSE OUTP OUTN VSS coupling_cap
-xswitch OUTP OUTN OAP OAN KEY KEYB VDD VSS clamp_switch
-xota OAP OAN OAP OAN VTP VTN CMC IBOTA VDD VSS clamp_ota
-xcmfb OAP OAN VCM CMC IBCMFB VDD VSS clamp_cmfb
+xnext OUTP OUTN VTP VTN IBSLICE IBUND VDD VSS next_stages
+xcore CVBS GSENSE OUTP OUTN VTP VTN VCM KEY KEYB IBOTA IBCMFB VDD VSS clamp_core
 
 .control
 set num_threads=1

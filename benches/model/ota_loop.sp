@@ -1,4 +1,4 @@
-* OTA and CMFB with the unity feedback of the keyed loop: held D and the loop gain there
+* OTA and CMFB with the unity feedback of the keyed loop: the loop gain at the held level
 * the feedback passes DC through 1 GH and the AC drive enters through 1 F, so at 1 Hz the
 * loop is open for the signal and closed for the operating point
 .include $ROOT/benches/model/parts.spice
@@ -15,9 +15,6 @@ xcmfb OAP OAN VCM CMC IBCMFB VDD VSS clamp_cmfb
 
 .control
 set num_threads=1
-op
-let held = v(OAP) - v(OAN)
-echo "held_v = $&held"
 ac lin 1 1 1
 let gain = -real((v(OAP) - v(OAN)) / (v(INP) - v(INN)))
 echo "gain_loop = $&gain"
