@@ -1,5 +1,6 @@
 """Measurements on the waveforms of the clamp benches."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -53,6 +54,36 @@ def read_table(path, names, scale="time"):
     if np.any(np.diff(data[:, header.index(scale)]) < 0):
         raise MeasurementError(f"{path}: {scale} runs backwards")
     return {name: data[:, header.index(name)] for name in [scale, *names]}
+
+
+FIGURE = re.compile(r"(\w+) = (\S+)")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def printed_figures(text, names):
+    """The figures that a run printed as 'name = number', each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.fullmatch(line.strip())
+        if match and match[1] in names:
+            name, value = match.groups()
+            if name in found:
+                raise MeasurementError(f"{name} printed twice")
+            if not NUMBER.fullmatch(value):
+                raise MeasurementError(f"{name} is not a number: {value}")
+            found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)}")
+    return found
+
+
+def extracted_cells(folder):
+    """Cells that a signoff run simulated from their extracted layouts, from its cells.spice."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise MeasurementError(f"{cells}: no such file")
+    return set(re.findall(r"(?m)^\* (\w+), extracted by Magic$", cells.read_text()))
 
 
 def crossings(t, v, level, direction):

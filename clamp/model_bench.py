@@ -14,12 +14,10 @@ from pathlib import Path
 import numpy as np
 
 from clamp import measure, model, post
-from clamp.measure import MeasurementError
+from clamp.measure import MeasurementError, printed_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 # the tip run's stimulus (benches/tip.sp, benches/common/video.spice and fixture.spice)
 TARGET = 0.85 - 1.35
@@ -86,24 +84,6 @@ class Workspace:
         return self.folder / name
 
 
-def figures(log, names):
-    """The figures that a deck printed as 'name = number', each exactly once."""
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            name, value = match.groups()
-            if name in found:
-                raise MeasurementError(f"{name} printed twice")
-            if not NUMBER.match(value):
-                raise MeasurementError(f"{name} is not a number: {value}")
-            found[name] = float(value)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasurementError(f"not printed: {', '.join(missing)}")
-    return found
-
-
 def tail_time_constant(t, d, close, tail):
     """Time constant of the settling tail, from a straight-line fit of log |D - D_settled|.
 
@@ -148,12 +128,12 @@ def current_at(level, levels, currents):
 
 def block_parameters(space):
     """Runs the block decks and gathers the model's parameters."""
-    balance = figures(space.simulate(DECKS / "ota.sp"), ["y_balance_v", "gain_balance"])
-    loop = figures(space.simulate(DECKS / "ota_loop.sp"), ["gain_loop"])
-    key = figures(space.simulate(DECKS / "key.sp"), ["window_s"])
-    node = figures(space.simulate(DECKS / "node.sp"), ["cap_p_f", "cap_n_f"])
-    hold = figures(space.simulate(DECKS / "hold.sp"), ["ref_p_a", "ref_n_a"])
-    noise = figures(space.simulate(DECKS / "noise.sp"), ["noise_v"])
+    balance = printed_figures(space.simulate(DECKS / "ota.sp"), ["y_balance_v", "gain_balance"])
+    loop = printed_figures(space.simulate(DECKS / "ota_loop.sp"), ["gain_loop"])
+    key = printed_figures(space.simulate(DECKS / "key.sp"), ["window_s"])
+    node = printed_figures(space.simulate(DECKS / "node.sp"), ["cap_p_f", "cap_n_f"])
+    hold = printed_figures(space.simulate(DECKS / "hold.sp"), ["ref_p_a", "ref_n_a"])
+    noise = printed_figures(space.simulate(DECKS / "noise.sp"), ["noise_v"])
     space.simulate(DECKS / "core.sp")
 
     sweep = measure.read_table(space.path("hold.txt"), ["into_p", "into_n"], scale="v-sweep")

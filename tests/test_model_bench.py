@@ -1,13 +1,13 @@
 import numpy as np
 import pytest
 
-from clamp import model_bench
+from clamp import measure, model_bench
 from clamp.measure import MeasurementError
 
 
 def test_figures_read_once_each():
     log = "Circuit: x\ngain_loop = 1638.01\nheld_v = -4.99705E-01\nDoing analysis at TEMP = 27\n"
-    assert model_bench.figures(log, ["gain_loop", "held_v"]) == {"gain_loop": 1638.01, "held_v": -0.499705}
+    assert measure.printed_figures(log, ["gain_loop", "held_v"]) == {"gain_loop": 1638.01, "held_v": -0.499705}
 
 
 @pytest.mark.parametrize("log", [
@@ -19,7 +19,7 @@ def test_figures_read_once_each():
 ])
 def test_figures_missing_garbled_or_twice_fail(log):
     with pytest.raises(MeasurementError):
-        model_bench.figures(log, ["gain_loop", "held_v"])
+        measure.printed_figures(log, ["gain_loop", "held_v"])
 
 
 def settling(tau, amplitude, final=-0.4995):

@@ -62,16 +62,13 @@ def netlist(paths):
     """'core extracted' when every run simulated the four core cells from their layouts, 'schematic' when none did."""
     kinds = set()
     for path in paths:
-        cells = path / "cells.spice"
-        if not cells.is_file():
-            raise MeasurementError(f"{cells}: no such file")
-        extracted = set(re.findall(r"(?m)^\* (\w+), extracted by Magic$", cells.read_text()))
+        extracted = measure.extracted_cells(path)
         if extracted == set(CORE):
             kinds.add("core extracted")
         elif not extracted:
             kinds.add("schematic")
         else:
-            raise MeasurementError(f"{cells}: only {', '.join(sorted(extracted))} of the core extracted")
+            raise MeasurementError(f"{path / 'cells.spice'}: only {', '.join(sorted(extracted))} of the core extracted")
     if len(kinds) != 1:
         raise MeasurementError("the runs of one plot mix the extracted core and its schematics")
     return kinds.pop()
