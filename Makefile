@@ -20,8 +20,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_hot_high ff_cold_low ff_hot_3v0 tt_high tt_low
 
-.PHONY: all setup netlists corners test channel model blocks crossings robustness check clean layout layout-png \
-        plots datasheet
+.PHONY: all setup netlists corners test channel model blocks crossings robustness population check clean \
+        layout layout-png plots datasheet
 all: netlists corners
 
 # python packages of the measurements and tests
@@ -127,6 +127,12 @@ crossings: setup netlists $(CROSSINGS:%=build/corners/%.spice)
 
 robustness: setup netlists
 	python3 tools/closure.py robustness
+
+# the held tip over 100 mismatch seeds at ss_cold and ff_hot, written to doc/population-LABEL.md
+# (about 15 minutes on four threads)
+POPULATION ?= $(shell git rev-parse --short HEAD)
+population: setup netlists layout
+	python3 tools/population.py $(POPULATION)
 
 # the project's test command: own tests, the drawn core, then the sign-off of every configuration
 check: test layout
