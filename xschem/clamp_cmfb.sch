@@ -123,8 +123,8 @@ T {12/16, low gm for the Miller loop,} -400 -370 0 0 0.25 0.25 {}
 T {area for offset} -400 -350 0 0 0.25 0.25 {}
 T {6/10.2, current density of the OTA sinks} 180 560 0 0 0.25 0.25 {}
 T {so that DA tracks CMC, area for offset} 180 580 0 0 0.25 0.25 {}
-T {4.7 MOhm, dc gain about 30 so that} 180 270 0 0 0.25 0.25 {}
-T {the operating point converges} 180 290 0 0 0.25 0.25 {}
+T {4.7 MOhm, sets the error gain to 16 to 21} 180 270 0 0 0.25 0.25 {}
+T {and lowers the impedance at CMC} 180 290 0 0 0.25 0.25 {}
 T {4.7 MOhm segments, DM gain} -760 -520 0 0 0.25 0.25 {}
 T {1 pF bypass} -390 -190 0 0 0.25 0.25 {}
 T {1 pF bypass} -390 290 0 0 0.25 0.25 {}
