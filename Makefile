@@ -121,11 +121,12 @@ blocks: netlists corners
 	    python3 tools/check_figures.py $$deck $$log || exit 1; done
 
 # runs kept out of CI, which write their figures and failures into doc/crossings.md and
-# doc/robustness.md, two ngspice runs at a time
-crossings: setup netlists $(CROSSINGS:%=build/corners/%.spice)
+# doc/robustness.md; the rows' verdicts are the sign-off command's, and the block decks run
+# two at a time against the plan's budgets
+crossings: setup netlists layout $(CROSSINGS:%=build/corners/%.spice)
 	python3 tools/closure.py crossings
 
-robustness: setup netlists
+robustness: setup netlists layout
 	python3 tools/closure.py robustness
 
 # the held tip over 100 mismatch seeds at ss_cold and ff_hot, written to doc/population-LABEL.md

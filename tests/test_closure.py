@@ -1,4 +1,4 @@
-import math
+import json
 
 import pytest
 
@@ -84,16 +84,6 @@ def test_bench_table_counts_every_failure():
     assert "**2 fails**" in markdown and "**run failed**" in markdown and "printed, not judged" in markdown
 
 
-def test_rows_read_the_locked_limits():
-    table = closure.rows()
-    assert table["function"].high == 0
-    assert table["clamp_error"].low == -15 and table["clamp_error"].high == 15
-    assert table["sync_delay"].stretch
-    assert table["bias_startup"].high == math.inf
-    with pytest.raises(closure.Fault):
-        closure.row(table, "no_such_row")
-
-
 def test_block_copy_swaps_the_header(tmp_path, monkeypatch):
     monkeypatch.setattr(closure, "ROOT", tmp_path)
     deck = tmp_path / "deck.sp"
@@ -125,22 +115,83 @@ def test_judge_log_of_a_block_run():
     assert "rise_at" in other.fault and other.figures == {}
 
 
-def test_read_signoff_by_run(tmp_path, monkeypatch):
+REPORT = {"verdict": "PARTIAL", "checks": {"spec": {"status": "fail", "items": [
+    {"name": "function", "status": "pass", "text": "0 (at most 0) at tt"},
+    {"name": "recovery", "status": "fail", "text": "6.2 mV (at most 5) at ss_hot_high"},
+    {"name": "corners", "status": "pass", "text": "tt, ss_hot_high"}],
+    "notes": ["stretch row sync_delay, missed: 197 ns (at most 100) at ss_hot_high", "mismatch was simulated"]}}}
+VALUES = "row,where,value,unit,netlist\nrecovery,tt,0.04,mV,layout\nrecovery,ss_hot_high,6.2,mV,layout\n" \
+         "clamp_error,\"tt, 3sigma of 12 samples\",-8.9,mV,layout\nclamp_error,\"tt, 3sigma of 12 samples\",9.1,mV,layout\n"
+
+
+def signoff_folder(tmp_path, report=REPORT, values=VALUES):
+    folder = tmp_path / "signoff"
+    (folder / "spec").mkdir(parents=True)
+    if report is not None:
+        (folder / "report.json").write_text(report if isinstance(report, str) else json.dumps(report))
+    if values is not None:
+        (folder / "spec" / "values.csv").write_text(values)
+    return folder
+
+
+def test_run_report_gives_signoff_verdicts_and_values(tmp_path, monkeypatch):
     monkeypatch.setattr(closure, "ROOT", tmp_path)
-    out = tmp_path / "recovery"
-    for name, log in (("ss_hot_high_vstep_0.5", "settle_mv = 0.5\n"), ("ss_hot_high_vstep_-0.5", "")):
-        (out / "spec" / "recovery" / name).mkdir(parents=True)
-        (out / "spec" / "recovery" / name / "post.log").write_text(log + "key_errors = 0\n")
-    stdout = ("recovery ss_hot_high vstep=0.5: settle_mv=0.5, key_errors=0\n"
-              "recovery ss_hot_high vstep=-0.5: recovery: 2 syncs after the step, 3 needed; see x/run.log\n")
-    results = closure.read_signoff(stdout, "recovery", ["ss_hot_high", "tt_low"], ["vstep=0.5", "vstep=-0.5"], out)
-    assert [result.column for result in results] == ["ss_hot_high vstep=0.5", "ss_hot_high vstep=-0.5",
-                                                     "tt_low vstep=0.5", "tt_low vstep=-0.5"]
-    assert results[0].figures == {"settle_mv": 0.5, "key_errors": 0.0} and not results[0].fault
-    assert "3 needed" in results[1].fault
-    assert results[2].fault == "signoff sim gave no result for this run"
-    refused = closure.read_signoff("SIGNOFF ERROR: no corner tt_low\n", "recovery", ["tt_low"], [""], out)
-    assert refused[0].fault.startswith("SIGNOFF ERROR")
+    verdicts = closure.read_run_report(signoff_folder(tmp_path), "SIGNOFF PARTIAL crossings: spec failed\n", "run")
+    assert verdicts.verdict.startswith("SIGNOFF PARTIAL")
+    assert [name for name, _, _ in verdicts.items] == ["function", "recovery", "corners"]
+    assert verdicts.values["recovery"] == {"tt": [0.04], "ss_hot_high": [6.2]}
+    assert verdicts.values["clamp_error"]["tt, 3sigma of 12 samples"] == [-8.9, 9.1]
+    failures = verdicts.failures()
+    assert [(name, miss.split(":")[0]) for _, _, name, miss in failures] == [("recovery", "fail"),
+                                                                           ("stretch", "stretch")]
+    text = closure.verdict_section(verdicts, ["tt", "ss_hot_high"])
+    assert "| recovery | fail | 6.2 mV (at most 5) at ss_hot_high |" in text
+    assert "| recovery | 0.04 | 6.2 |" in text
+    assert "clamp_error |" not in text.split("Stretch rows")[1]
+
+
+def test_run_report_that_cannot_be_read_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(closure, "ROOT", tmp_path)
+    with pytest.raises(closure.Fault, match="no such file"):
+        closure.read_run_report(signoff_folder(tmp_path, report=None), "SIGNOFF ERROR x\n", "run")
+    for case, report in enumerate(("{not json", {"checks": {"lvs": {}}})):
+        with pytest.raises(closure.Fault, match="no spec check"):
+            closure.read_run_report(signoff_folder(tmp_path / str(case), report=report), "SIGNOFF FAIL\n", "run")
+    with pytest.raises(closure.Fault, match="no verdict"):
+        closure.read_run_report(signoff_folder(tmp_path / "quiet"), "", "run")
+    with pytest.raises(closure.Fault, match="not a number"):
+        closure.read_run_report(signoff_folder(tmp_path / "garbled", values=VALUES.replace("6.2", "six")),
+                                "SIGNOFF PARTIAL\n", "run")
+    with pytest.raises(closure.Fault, match="no such file"):
+        closure.read_run_report(signoff_folder(tmp_path / "novalues", values=None), "SIGNOFF PARTIAL\n", "run")
+
+
+def test_sim_rows_in_either_order_and_stretch(tmp_path, monkeypatch):
+    monkeypatch.setattr(closure, "ROOT", tmp_path)
+    lines = ["row pal_line_errors, met on the schematic: 0 (at most 0) at tt",
+             "row vertical_key_errors, missed on the schematic: 2 (at most 0) at ff_hot",
+             "row sync_delay, missed on the schematic (stretch): 150 ns (at most 100) at tt"]
+    for order in (lines, lines[::-1]):
+        verdicts = closure.read_sim_rows(signoff_folder(tmp_path / str(len(order[0]))), "\n".join(order), "sim")
+        assert dict((name, status) for name, status, _ in verdicts.items) == {
+            "pal_line_errors": "pass", "vertical_key_errors": "fail"}
+        assert [name for _, _, name, _ in verdicts.failures()] == ["vertical_key_errors", "stretch"]
+    with pytest.raises(closure.Fault, match="judged no row"):
+        closure.read_sim_rows(signoff_folder(tmp_path / "none"), "SIGNOFF ERROR: bad\n", "sim")
+
+
+def test_folder_results_read_each_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(closure, "ROOT", tmp_path)
+    bench = tmp_path / "spec" / "startup"
+    for name, log in (("tt_ramp_1u", "ibias_ua = 5.0\nidd_bias_ua = 9.1\n"), ("tt_ramp_1m", None)):
+        (bench / name).mkdir(parents=True)
+        if log:
+            (bench / name / "run.log").write_text(log)
+    results = closure.folder_results("startup", bench)
+    assert [result.corner for result in results] == ["tt_ramp_1m", "tt_ramp_1u"]
+    assert results[0].fault == "no log" and results[1].figures == {"ibias_ua": 5.0, "idd_bias_ua": 9.1}
+    with pytest.raises(closure.Fault):
+        closure.folder_results("startup", tmp_path / "absent")
 
 
 def test_document_names_its_source_and_lists_failures():

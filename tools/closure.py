@@ -1,11 +1,14 @@
 """Runs outside CI that close the corners, and the tables that they write.
 
-`python3 tools/closure.py crossings` runs the block decks and the whole-IP benches at the
-crossings of runs/crossings.toml and writes doc/crossings.md. `python3 tools/closure.py
-robustness` runs the video cases of runs/robustness.toml and writes doc/robustness.md.
+`python3 tools/closure.py crossings` runs the block decks at the crossings of runs/crossings.toml
+and judges them against the plan's budgets, takes the whole-IP rows' verdicts from `signoff run
+runs/crossings.toml --only spec`, and writes doc/crossings.md. `python3 tools/closure.py robustness`
+runs the video cases of runs/robustness.toml and writes doc/robustness.md.
 """
 
 import argparse
+import csv
+import json
 import math
 import re
 import subprocess
@@ -17,12 +20,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ["signoff/sync_clamp.limits.toml", "signoff/sync_clamp.toml"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER}|failed)(?:\s+(.*))?$")
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|^Undefined parameter|could not find a valid modelname")
 PARALLEL = 2
+SIGNOFF_CORES = 6
 
 # two lines of 63.5 us, the shortest line the specification allows
 SECOND_SYNC = 127.0
@@ -86,48 +89,16 @@ class Result:
         return f"{self.corner} {self.condition}".strip()
 
 
-def rows(root=ROOT):
-    """Limits of the locked and own rows of the sign-off configuration, by row name."""
-    found = {}
-    for name in LIMITS:
-        path = root / name
-        if not path.is_file():
-            raise Fault(f"{name}: no such file")
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            found[row["name"]] = Limit(f"row {row['name']}", row.get("min", -math.inf), row.get("max", math.inf),
-                                       row.get("stretch", False))
-    return found
-
-
-def row(table, name, note=""):
-    if name not in table:
-        raise Fault(f"the sign-off configuration has no row {name}")
-    limit = table[name]
-    return Limit(limit.source + note, limit.low, limit.high, limit.stretch)
-
-
 def budget(what, low=-math.inf, high=math.inf):
     return Limit(what, low, high)
 
 
-def crossing_checks(table):
-    """Figures that are judged at the crossings, bench by bench, in the order they are shown."""
-    nominal = ", nominal"
+def crossing_checks():
+    """The plan's budgets at the crossings, bench by bench, in the order they are shown. The
+    rows of the sign-off configuration are judged by `signoff run` itself."""
     return {
-        "channel": {
-            "line_errors": Check(limits=[row(table, "function")]),
-            "idd_ua": Check("uA", limits=[row(table, "supply_current")]),
-            "worst_tip_error_mv": Check("mV", limits=[row(table, "clamp_error", nominal)]),
-            "sync_delay_ns": Check("ns", limits=[row(table, "sync_delay")]),
-        },
-        "recovery": {
-            "settle_mv": Check("mV", limits=[row(table, "recovery")]),
-            "key_errors": Check(limits=[row(table, "recovery_keys")]),
-            "locked_error_mv": Check("mV", limits=[row(table, "clamp_error", nominal)]),
-        },
         "startup": {
-            "ibias_ua": Check("uA", limits=[row(table, "bias_startup"),
-                                            budget("bias_gen budget, 5 uA times 0.89 to 1.12", 4.45, 5.6)]),
+            "ibias_ua": Check("uA", limits=[budget("bias_gen budget, 5 uA times 0.89 to 1.12", 4.45, 5.6)]),
             "idd_bias_ua": Check("uA", limits=[budget("bias_gen budget", high=15)]),
         },
         "core_op": {
@@ -173,42 +144,6 @@ def crossing_checks(table):
             "key_delay_ns": Check("ns"),
             "csync_delay_ns": Check("ns"),
             "idd_ua": Check("uA", limits=[budget("key_timing budget", high=15)]),
-        },
-    }
-
-
-def robustness_checks(table):
-    nominal = ", nominal"
-    edge = budget("line-error rule, 300 ns from either input edge", -300, 300)
-    line = {
-        "line_errors": Check(limits=[row(table, "function")]),
-        "key_errors": Check(),
-        "csync_errors": Check(),
-        "tip_errors": Check(),
-        "worst_tip_error_mv": Check("mV", limits=[row(table, "clamp_error", nominal)]),
-        "csync_lead_ns": Check("ns", limits=[edge]),
-        "csync_trail_ns": Check("ns", limits=[edge]),
-    }
-    return {
-        "pal": line,
-        "ntsc": line,
-        "bars_pal": line,
-        "bars_ntsc": line,
-        "sync80": line,
-        "vertical": {
-            "key_errors": Check(limits=[row(table, "function", ", key faults")]),
-            "csync_errors": Check(limits=[row(table, "function", ", CSYNC faults")]),
-            "syncs": Check(),
-            "csync_lead_ns": Check("ns", limits=[edge]),
-            "csync_trail_ns": Check("ns", limits=[edge]),
-        },
-        "references": {
-            "reference_move_mv": Check("mV", limits=[budget("error budget, reference loading through 1 kohm",
-                                                            -0.5, 0.5)]),
-            "error_mv": Check("mV", limits=[row(table, "clamp_error", nominal)]),
-            "error_stiff_mv": Check("mV", limits=[row(table, "clamp_error", nominal)]),
-            "cm_error_mv": Check("mV", limits=[row(table, "common_mode")]),
-            "cm_error_stiff_mv": Check("mV", limits=[row(table, "common_mode")]),
         },
     }
 
@@ -296,50 +231,131 @@ def judge_log(result, text, code, deck):
     return result
 
 
-# whole-IP benches by signoff sim
+# whole-IP rows by the sign-off command
 
-def folder_name(text):
-    return re.sub(r"[^\w.+-]", "_", text)
+@dataclass
+class Verdicts:
+    """What the sign-off command said of the rows of one run."""
+
+    command: str
+    verdict: str
+    items: list = field(default_factory=list)
+    stretch: list = field(default_factory=list)
+    values: dict = field(default_factory=dict)
+
+    def failures(self):
+        found = [("signoff", "rows", name, f"{status}: {text}") for name, status, text in self.items
+                 if status != "pass"]
+        return found + [("signoff", "rows", "stretch", f"stretch: {note}") for note in self.stretch]
 
 
-def signoff_runs(config, bench, corners, conditions, out):
-    """One signoff sim of a bench over the corners and conditions; a Result for each pair."""
-    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "-j", str(PARALLEL),
-               "--samples", "0", "--out", str(out.relative_to(ROOT))]
-    names = sorted({condition.split("=")[0] for condition in conditions if condition})
-    for name in names:
-        values = [condition.split("=", 1)[1] for condition in conditions if condition.startswith(name + "=")]
-        command += ["--at", f"{name}={','.join(values)}"]
+def run_signoff(command, out):
+    """Runs one signoff command whose folder is out, keeping its command line and output."""
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
-    return read_signoff(done.stdout, bench, corners, conditions, out)
+    if done.returncode not in (0, 1):
+        raise Fault(f"{' '.join(command)} exited with {done.returncode}: {last_line(done.stdout)}")
+    return done.stdout
 
 
-def read_signoff(stdout, bench, corners, conditions, out):
-    summaries = {}
+def last_line(text):
+    lines = [line for line in text.splitlines() if line.strip()]
+    return lines[-1] if lines else "no output"
+
+
+def values_by_row(path):
+    """{row: {where: [values]}} and {row: unit} of a run's values.csv."""
+    if not path.is_file():
+        raise Fault(f"{path.relative_to(ROOT)}: no such file")
+    values, units = {}, {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise Fault(f"{path.relative_to(ROOT)}: not a table of row, where, value and unit")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise Fault(f"{path.relative_to(ROOT)}: {line['row']} at {line['where']} is not a number") from None
+            values.setdefault(line["row"], {}).setdefault(line["where"], []).append(value)
+            units[line["row"]] = line["unit"]
+    return values, units
+
+
+def read_run_report(out, stdout, command):
+    """Verdicts of `signoff run --only spec` from its report.json and values.csv."""
+    verdict = next((line for line in stdout.splitlines() if line.startswith("SIGNOFF ")), "")
+    path = out / "report.json"
+    if not path.is_file():
+        raise Fault(f"{path.relative_to(ROOT)}: no such file ({verdict or 'signoff gave no verdict'})")
+    try:
+        spec = json.loads(path.read_text())["checks"]["spec"]
+        items = [(item["name"], item["status"], item["text"]) for item in spec["items"]]
+        notes = spec.get("notes", [])
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise Fault(f"{path.relative_to(ROOT)}: no spec check with items ({error})") from None
+    if not verdict:
+        raise Fault(f"{command} printed no verdict")
+    stretch = [note for note in notes if note.startswith("stretch row ")]
+    values, _ = values_by_row(out / "spec" / "values.csv")
+    return Verdicts(command, verdict, items, stretch, values)
+
+
+SIM_ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+
+
+def read_sim_rows(out, stdout, command):
+    """Verdicts of `signoff sim`, from its lines 'row NAME, STATUS: TEXT' and its values.csv."""
+    items, stretch = [], []
     for line in stdout.splitlines():
-        match = re.match(rf"^{re.escape(bench)} (.+?): (.*)$", line)
-        if match:
-            summaries[folder_name(match[1])] = match[2]
-    refused = next((line for line in stdout.splitlines() if line.startswith("SIGNOFF ERROR")), "")
+        match = SIM_ROW.match(line)
+        if not match:
+            continue
+        name, status, text = match.groups()
+        if "(stretch)" in status:
+            if not status.startswith("met"):
+                stretch.append(f"stretch row {name}, {status}: {text}")
+            continue
+        items.append((name, "pass" if status.startswith("met") else "fail", f"{status}: {text}"))
+    if not items:
+        raise Fault(f"{command} judged no row: {last_line(stdout)}")
+    values, _ = values_by_row(out / "spec" / "values.csv")
+    return Verdicts(command, "not a sign-off (signoff sim)", items, stretch, values)
+
+
+def verdict_section(verdicts, corners):
+    """Markdown of the rows' verdicts, and a table of each row's values at the named corners."""
+    lines = [f"`{verdicts.command}` ended in {verdicts.verdict}.", "",
+             "| Row | Verdict | Figure as signoff gives it |", "|---|---|---|"]
+    lines += [f"| {name} | {status} | {text} |" for name, status, text in verdicts.items]
+    if verdicts.stretch:
+        lines += ["", "Stretch rows, which gate nothing:", ""] + [f"- {note}" for note in verdicts.stretch]
+    shown = [name for name in verdicts.values if any(corner in verdicts.values[name] for corner in corners)]
+    if shown:
+        lines += ["", "| Row | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+        for name in shown:
+            cells = [", ".join(f"{value:.4g}" for value in verdicts.values[name].get(corner, [])) or "-"
+                     for corner in corners]
+            lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def folder_results(bench, folder):
+    """A Result for each run folder of one bench of a signoff run, from its logs."""
+    if not folder.is_dir():
+        raise Fault(f"{folder.relative_to(ROOT)}: no such folder")
     results = []
-    for corner in corners:
-        for condition in conditions:
-            result = Result(bench, corner, condition)
-            key = folder_name(f"{corner} {condition}".strip())
-            folder = out / "spec" / bench / key
-            result.log = str((folder / "run.log").relative_to(ROOT))
-            summary = summaries.get(key)
-            if summary is None:
-                result.fault = refused or "signoff sim gave no result for this run"
-            elif not re.fullmatch(r"[A-Za-z_]\w*=\S+(, [A-Za-z_]\w*=\S+)*( and \d+ more)?", summary):
-                result.fault = summary
-            else:
-                text = "".join((folder / name).read_text() for name in ("run.log", "post.log")
-                               if (folder / name).is_file())
-                result.figures, result.failed = figures(text)
-            derive(result)
-            results.append(result)
+    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+        result = Result(bench, run.name)
+        logs = [run / name for name in ("run.log", "post.log") if (run / name).is_file()]
+        result.log = str(logs[0].relative_to(ROOT)) if logs else ""
+        if not logs:
+            result.fault = "no log"
+        else:
+            result.figures, result.failed = figures("".join(log.read_text() for log in logs))
+        results.append(result)
+    if not results:
+        raise Fault(f"{folder.relative_to(ROOT)} holds no run")
     return results
 
 
@@ -443,40 +459,42 @@ def header_agrees(corner):
 
 
 BLOCK_DECKS = ["core_op", "slice_filter", "slice_slicer", "slice_under", "timing_key"]
-CROSSING_BENCHES = [("channel", [""]), ("recovery", ["vstep=0.5", "vstep=-0.5"]), ("startup", ["ramp=1u", "ramp=1m"])]
+BUDGETED_BENCHES = ["startup"]
 
 CROSSINGS_LEAD = """\
 Each block's shortest bench and the whole-IP benches were run once at the crossings that the
-specification's ranges allow beyond the three sign-off corners. Block decks of benches/blocks were
-copied with the crossing's model header in place of their own and run by plain ngspice from the
-project's root; the whole-IP benches ran through `signoff sim runs/crossings.toml`, on the schematics.
-Every run is nominal, without mismatch. A row's limit applies here at every crossing, also where the
-sign-off configuration holds it at fewer corners, and a block figure is held to its block budget.
-The window and watchdog spans are those that res_high_po and MIM allow over the crossings. The
-filter deck's fixed replica at 0.73 of typical R C (its figures ending in _low_mv) is printed and not
-judged, because its own resistor and capacitor move with each crossing's passives. A bold
-cell fails: a figure off its limit, a figure missing, a measure that failed, or a run that failed.
-The margin of the watchdog is two 63.5 us lines less the watchdog interval, so a positive margin
-means that the watchdog fires before the second missed sync after a positive step. The design review
-recorded a watchdog of 121.4 us at ss, 3.0 V, 125 C with high passives."""
+specification's ranges allow beyond the three sign-off corners. The rows of the sign-off
+configuration were judged by `signoff run runs/crossings.toml --only spec`, which runs every row at
+the sign-off corners and at each crossing that the configuration adds, with the drawn cells
+extracted; its verdicts and its values at the crossings are given as it gave them. The block decks
+of benches/blocks were copied with the crossing's model header in place of their own, run by plain
+ngspice from the project's root and held to the plan's budgets, and the startup bench's figures of
+that signoff run were held to bias_gen's budget. The block decks are nominal, without mismatch. The
+window and watchdog spans are those that res_high_po and MIM allow over the crossings. The filter
+deck's fixed replica at 0.73 of typical R C (its figures ending in _low_mv) is printed and not
+judged, because its own resistor and capacitor move with each crossing's passives. A bold cell
+fails: a figure off its budget, a figure missing, a measure that failed, or a run that failed. The
+margin of the watchdog is two 63.5 us lines less the watchdog interval, so a positive margin means
+that the watchdog fires before the second missed sync after a positive step."""
 
 ROBUSTNESS_LEAD = """\
-The whole IP was run on video cases that the sign-off benches do not contain, through
-`signoff sim runs/robustness.toml` on the schematics, nominal and without mismatch. PAL lines are
-64 us long with a 4.7 us sync, a 1.65 us front porch and a 4.43 MHz burst, and NTSC lines 63.556 us
-with a 4.7 us sync, a 1.5 us front porch and a 3.58 MHz burst. The colour bars are 100% bars across
-the active line. The vertical interval is PAL's, with five equalizing pulses (2.35 us, at half-line
+The whole IP was run on video cases that the sign-off benches do not contain, by `signoff sim
+runs/robustness.toml` at the three sign-off corners, nominal and without mismatch, and each case is
+judged by the rows of runs/robustness.toml as the sign-off command gives them. PAL lines are 64 us
+long with a 4.7 us sync, a 1.65 us front porch and a 4.43 MHz burst, and NTSC lines 63.556 us with
+a 4.7 us sync, a 1.5 us front porch and a 3.58 MHz burst. The colour bars are 100% bars across the
+active line. The vertical interval is PAL's, with five equalizing pulses (2.35 us, at half-line
 spacing), five broad pulses (27.3 us low, 4.7 us serrations) and five equalizing pulses, between
 normal lines. The 80% sync case has a 0.24 V sync in the sign-off benches' line timing. The
 references case runs the tip bench with the usual 1 kohm reference sources and again with 1 ohm
 ones. Every run starts from near lock and is judged from its second line on, by the line-error rule
-of clamp/post.py and clamp/measure.py. A bold cell fails."""
+of clamp/post.py and clamp/measure.py. The tables after the rows give every figure that each run
+printed."""
 
 
 def crossings(out):
     source = commit()
-    table = rows()
-    checks = crossing_checks(table)
+    checks = crossing_checks()
     corners = config_corners("runs/crossings.toml")
     for corner in corners:
         header_agrees(corner)
@@ -489,11 +507,16 @@ def crossings(out):
     for (deck, _), result in zip(jobs, done):
         results.setdefault(deck.stem, []).append(result)
 
-    for bench, conditions in CROSSING_BENCHES:
-        results[bench] = signoff_runs("runs/crossings.toml", bench, names, conditions, out / "signoff" / bench)
+    folder = out / "signoff"
+    command = ["signoff", "run", "runs/crossings.toml", "--only", "spec", "-j", str(SIGNOFF_CORES),
+               "--out", str(folder.relative_to(ROOT))]
+    verdicts = read_run_report(folder, run_signoff(command, folder), " ".join(command))
+    for bench in BUDGETED_BENCHES:
+        results[bench] = folder_results(bench, folder / "spec" / bench)
 
-    sections, failures = [], []
-    for bench in [name for name, _ in CROSSING_BENCHES] + BLOCK_DECKS:
+    sections = [("Rows of the sign-off configuration", verdict_section(verdicts, names))]
+    failures = verdicts.failures()
+    for bench in BUDGETED_BENCHES + BLOCK_DECKS:
         markdown, found = bench_table(bench, results[bench], checks[bench])
         sections.append((bench, markdown))
         failures += found
@@ -505,14 +528,16 @@ ROBUSTNESS_BENCHES = ["pal", "ntsc", "bars_pal", "bars_ntsc", "vertical", "sync8
 
 def robustness(out):
     source = commit()
-    table = rows()
-    checks = robustness_checks(table)
     corners = config_corners("signoff/sync_clamp.limits.toml")
     names = [corner["name"] for corner in corners]
-    sections, failures = [], []
+    folder = out / "signoff"
+    command = ["signoff", "sim", "runs/robustness.toml", *ROBUSTNESS_BENCHES, "--corner", ",".join(names),
+               "-j", str(PARALLEL), "--samples", "0", "--out", str(folder.relative_to(ROOT))]
+    verdicts = read_sim_rows(folder, run_signoff(command, folder), " ".join(command))
+    sections = [("Rows", verdict_section(verdicts, names))]
+    failures = verdicts.failures()
     for bench in ROBUSTNESS_BENCHES:
-        results = signoff_runs("runs/robustness.toml", bench, names, [""], out / bench)
-        markdown, found = bench_table(bench, results, checks[bench])
+        markdown, found = bench_table(bench, folder_results(bench, folder / "spec" / bench), {})
         sections.append((bench, markdown))
         failures += found
     return document("Robustness", "make robustness", source, ROBUSTNESS_LEAD, corners, sections, failures)
