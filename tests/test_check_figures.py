@@ -57,3 +57,24 @@ def test_exit_status(tmp_path, capsys):
     assert run(tmp_path, DECK, "delay_ns = 184.98\n") == 1
     assert check_figures.main([str(tmp_path / "none.sp"), str(tmp_path / "deck.log")]) == 1
     assert check_figures.main([]) == 2
+
+
+def test_budgets_judged_in_either_order():
+    from tools.closure import Check, Limit
+    checks = {"deck": {"delay_ns": Check("ns", limits=[Limit("budget", high=60)]),
+                       "idd_ua": Check("uA", limits=[Limit("budget", high=15)])}}
+    for values in ({"delay_ns": 51.0, "idd_ua": 16.0}, {"idd_ua": 16.0, "delay_ns": 51.0}):
+        found = check_figures.judge("deck", values, checks)
+        assert [(name, met) for name, _, _, met in found] == [("delay_ns", True), ("idd_ua", False)]
+    assert check_figures.judge("other", {"delay_ns": 99.0}, checks) == []
+    with pytest.raises(check_figures.CheckError, match="budget"):
+        check_figures.judge("deck", {"delay_ns": 51.0}, checks)
+
+
+def test_missed_budget_fails_the_deck(tmp_path, capsys):
+    deck = "* slicer\n* expects: delay_on_ns delay_off_ns slice_mv hysteresis_mv kick_mv idd_ua\n"
+    log = "delay_on_ns = 51\ndelay_off_ns = 120\nslice_mv = 130\nhysteresis_mv = 20\nkick_mv = 0.1\nidd_ua = 14\n"
+    (tmp_path / "slice_slicer.sp").write_text(deck)
+    (tmp_path / "slice_slicer.log").write_text(log)
+    assert check_figures.main([str(tmp_path / "slice_slicer.sp"), str(tmp_path / "slice_slicer.log")]) == 1
+    assert "delay_off_ns 120: MISSED" in capsys.readouterr().out

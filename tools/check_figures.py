@@ -1,13 +1,19 @@
-"""Checks that a block deck's log holds every figure that the deck's `* expects:` line names.
+"""Checks that a block deck's log holds every figure that the deck's `* expects:` line names,
+and holds those figures to the plan's block budgets.
 
 Run as `python3 tools/check_figures.py DECK LOG`. A deck without the line fails. The expected
-figures are printed, and the exit status is 1 when one is missing or not a number.
+figures are printed with the budgets of tools/closure.py for the deck, and the exit status is 1
+when one is missing or not a number, or misses its budget.
 """
 
 import math
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tools.closure import Result, crossing_checks, derive
 
 EXPECTS = re.compile(r"^\*\s*expects:(.*)$")
 FIGURE = re.compile(r"^([a-z_0-9]+)\s*=\s*(\S*)")
@@ -65,6 +71,23 @@ def check(deck_text, log_text):
     return values
 
 
+def judge(deck_name, values, checks=None):
+    """(figure, value, budget text, met) for each budget of the deck, in the budgets' order."""
+    checks = crossing_checks() if checks is None else checks
+    derived = Result(deck_name, "", figures=dict(values))
+    derive(derived)
+    values = derived.figures
+    found = []
+    for name, check in checks.get(deck_name, {}).items():
+        if not check.limits:
+            continue
+        if name not in values:
+            raise CheckError(f"{name} has a budget and the deck's '* expects:' line does not name it")
+        value = values[name] * check.scale
+        found += [(name, value, limit.text(), limit.holds(value)) for limit in check.limits]
+    return found
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
@@ -76,12 +99,15 @@ def main(argv=None):
             if not path.is_file():
                 raise CheckError(f"{path}: no such file")
         values = check(deck.read_text(), log.read_text())
+        budgets = judge(deck.stem, values)
     except CheckError as error:
         print(f"{deck}: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    for name, value, text, met in budgets:
+        print(f"  {name} {value:.4g}: {'met' if met else 'MISSED'}, {text}")
+    return 0 if all(met for _, _, _, met in budgets) else 1
 
 
 if __name__ == "__main__":

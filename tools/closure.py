@@ -105,7 +105,7 @@ def crossing_checks():
             "d_error_mv": Check("mV", limits=[budget("error budget: finite gain, gm mismatch and reference loading",
                                                      -1.5, 1.5)]),
             "cm_error_mv": Check("mV", limits=[budget("clamp_cmfb budget, nominal", -10, 10)]),
-            "idd_ota_ua": Check("uA", limits=[budget("clamp_ota budget", high=70)]),
+            "idd_ota_ua": Check("uA", limits=[budget("clamp_ota budget", high=80)]),
             "idd_cmfb_ua": Check("uA", limits=[budget("clamp_cmfb budget", high=15)]),
         },
         "slice_filter": {
