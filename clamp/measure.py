@@ -163,6 +163,18 @@ def key_faults(sync_list, keys, first):
     return faults
 
 
+def autozero_clearance(phases, keys):
+    """Auto-zero phases that overlap a key pulse, and the shortest time from the end of a phase
+    to the start of the next key (infinite when no key follows a phase)."""
+    overlapping = [phase for phase in phases if any(overlaps(phase, key.start, key.end) for key in keys)]
+    gaps = []
+    for phase in phases:
+        later = [key.start for key in keys if key.start >= phase.end]
+        if later:
+            gaps.append(min(later) - phase.end)
+    return overlapping, min(gaps, default=np.inf)
+
+
 def csync_faults(sync_list, csync_low, first, tolerance=300e-9):
     """CSYNC pulses missing, doubled, or more than tolerance off either input edge."""
     counted = sync_list[first:]

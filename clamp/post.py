@@ -13,7 +13,11 @@ from clamp import measure
 from clamp.measure import MeasurementError
 
 COLUMNS = ["v(sync)", "v(cvbs_o)", "v(outp)", "v(outn)", "v(xdut.key)", "v(csync)",
-           "v(vdd)", "i(vsupply)", "v(vtp_o)", "v(vtn_o)", "v(vcm_o)"]
+           "v(vdd)", "i(vsupply)", "v(vtp_o)", "v(vtn_o)", "v(vcm_o)", "v(xdut.az)", "v(xdut.azi)"]
+
+# the OTA's outputs, which the tip bench also writes for their shift between auto-zero and key
+OTA_COLUMNS = ["v(xdut.xcore.oap)", "v(xdut.xcore.oan)"]
+EXTRA_COLUMNS = {"tip": OTA_COLUMNS}
 
 # windows after each sync's leading-edge 50% point, in seconds
 PORCH = (8.4e-6, 10.2e-6)
@@ -43,6 +47,7 @@ DROOP_AVERAGE = 0.5e-6
 
 class Run:
     def __init__(self, table, porch=PORCH):
+        self.table = table
         self.porch = porch
         self.t = table["time"]
         self.d = table["v(outp)"] - table["v(outn)"]
@@ -61,6 +66,8 @@ class Run:
         csync_low = measure.pulses(self.t, table["v(csync)"], half, low=True)
         self.keys = [key for key in keys if key.start < judged_end]
         self.csync_low = [pulse for pulse in csync_low if pulse.start < judged_end]
+        self.az = measure.pulses(self.t, table["v(xdut.az)"], half)
+        self.azi = measure.pulses(self.t, table["v(xdut.azi)"], half)
 
     def shifted(self, index, window):
         lead = self.syncs[index].lead50
@@ -105,7 +112,7 @@ def channel(run):
         "line_errors": len(key) + len(csync) + len(tips),
         "idd_ua": measure.mean_current(run.t, run.current, *full[-1]) * 1e6,
         "worst_tip_error_mv": max(tip_errors, key=abs) * 1e3,
-    }
+    } | autozero(run)
     if len(delays) == len(run.syncs) - 1:
         figures["sync_delay_ns"] = max(delays) * 1e9
     else:
@@ -126,7 +133,20 @@ def tip(run):
         "cm_error_mv": (held.common_mode - run.target_cm) * 1e3,
         "coupling_gain": held.gain,
         "keys": len(run.keys),
+        "az_shift_mv": autozero_shift(run) * 1e3,
     }
+
+
+def autozero_shift(run):
+    """Shift of the OTA's differential output from the end of the last auto-zero phase before
+    the key to 20 ns before the key closes."""
+    key = run.keys[0].start
+    before = [phase for phase in run.az if phase.end < key]
+    if not before:
+        raise MeasurementError("no auto-zero phase ends before the key")
+    output = run.table["v(xdut.xcore.oap)"] - run.table["v(xdut.xcore.oan)"]
+    at = np.interp([before[-1].end, key - 20e-9], run.t, output)
+    return at[1] - at[0]
 
 
 def lockin(run):
@@ -200,6 +220,18 @@ def line_errors(run, flat):
     return figures | csync_edges(run)
 
 
+def autozero(run):
+    """Auto-zero input phases that overlap a key, and the shortest time from one to the next key."""
+    if not run.azi:
+        raise MeasurementError("no auto-zero phase in the run")
+    overlapping, gap = measure.autozero_clearance(run.azi, run.keys)
+    report("auto-zero over a key", [("phase", phase.start) for phase in overlapping])
+    figures = {"az_phases": len(run.azi), "az_overlaps": len(overlapping)}
+    if np.isfinite(gap):
+        figures["az_gap_us"] = gap * 1e6
+    return figures
+
+
 def csync_edges(run):
     """Worst CSYNC edge offsets from the input's 50% points, over the syncs after the first."""
     offsets = measure.csync_offsets(run.syncs, run.csync_low, 1)
@@ -219,7 +251,7 @@ def vertical(run):
     report("key fault", key)
     report("CSYNC fault", csync)
     figures = {"key_errors": len(key), "csync_errors": len(csync), "syncs": len(run.syncs)}
-    return figures | csync_edges(run)
+    return figures | csync_edges(run) | autozero(run)
 
 
 def references(loose, stiff):
@@ -253,7 +285,7 @@ def figures(bench, folder):
     if bench == "references":
         runs = [Run(measure.read_table(os.path.join(folder, f"{name}.txt"), COLUMNS)) for name in REFERENCE_RUNS]
         return references(*runs)
-    table = measure.read_table(os.path.join(folder, f"{bench}.txt"), COLUMNS)
+    table = measure.read_table(os.path.join(folder, f"{bench}.txt"), COLUMNS + EXTRA_COLUMNS.get(bench, []))
     return BENCHES[bench](Run(table, OWN_PORCH.get(bench, PORCH)))
 
 

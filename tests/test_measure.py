@@ -177,3 +177,34 @@ def test_csync_offsets_leave_out_missing_and_doubled_pulses():
     assert np.array(offsets) == pytest.approx(np.array([(0.2e-6, 0.25e-6)]), abs=1e-12)
     with pytest.raises(MeasurementError):
         measure.csync_offsets(syncs, csync, 3)
+
+
+def test_autozero_clearance_in_either_order():
+    keys = [measure.Pulse(2e-6, 3.4e-6), measure.Pulse(34e-6, 35.4e-6), measure.Pulse(66e-6, 67.4e-6)]
+    phases = [measure.Pulse(12e-6, 18e-6), measure.Pulse(44e-6, 52e-6)]
+    for order in (phases, phases[::-1]):
+        overlapping, gap = measure.autozero_clearance(order, keys)
+        assert overlapping == [] and gap == pytest.approx(14e-6)
+    late = measure.Pulse(60e-6, 66.5e-6)
+    overlapping, gap = measure.autozero_clearance(phases + [late], keys)
+    assert overlapping == [late] and gap == pytest.approx(14e-6)
+    assert measure.autozero_clearance([measure.Pulse(70e-6, 72e-6)], keys)[1] == float("inf")
+
+
+def test_tip_shift_of_the_ota_output(tmp_path):
+    from clamp import post
+    from tests import synthetic
+    lead = 12e-6
+    sample, inputs = synthetic.tip_autozero(lead)
+    # the output sits 20 mV off the target while the phase samples, and returns after it
+    def output(t):
+        return -0.5 + 0.02 * ((t > sample[0][0]) & (t < sample[0][1] + 0.1e-6))
+    columns = synthetic.table(35e-6, [lead], flat=[(lead + 10.5e-6, lead + 22e-6, 0.5)],
+                              keys=[(lead + 0.15e-6, lead + 1.55e-6)], az=(sample, inputs), ota=output)
+    synthetic.write(tmp_path / "tip.txt", columns)
+    assert post.figures("tip", tmp_path)["az_shift_mv"] == pytest.approx(-20.0, abs=0.1)
+    late = synthetic.table(35e-6, [lead], flat=[(lead + 10.5e-6, lead + 22e-6, 0.5)],
+                           keys=[(lead + 0.15e-6, lead + 1.55e-6)], az=([(20e-6, 24e-6)], [(20e-6, 24e-6)]))
+    synthetic.write(tmp_path / "tip.txt", late)
+    with pytest.raises(measure.MeasurementError, match="before the key"):
+        post.figures("tip", tmp_path)

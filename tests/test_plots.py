@@ -134,7 +134,7 @@ def test_tip_figures_read_the_run_temperature_and_supply(tmp_path, monkeypatch):
     monkeypatch.setattr(plots, "RUNS", tmp_path)
     folder = run_folder(tmp_path / "sweep" / "spec" / "tip" / "tt_temp_-40.0", "tip",
                         synthetic.table(25e-6, [LEAD], flat=[(LEAD + 10.5e-6, LEAD + 22e-6, 0.5)],
-                                        keys=keys_for([LEAD]), tip=-0.503))
+                                        keys=keys_for([LEAD]), tip=-0.503, az=synthetic.tip_autozero(LEAD)))
     (folder / "run.sp").write_text("* run at tt, 3.3 V, -40 C\n.temp -40.0\n.param vdd=3.3\n")
     [(corner, supply, degrees, error)] = plots.tip_figures("sweep")
     assert (corner, supply, degrees) == ("tt", 3.3, -40.0)

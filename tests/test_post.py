@@ -26,14 +26,15 @@ def staircase(lead_list, level=0.7):
 
 def test_tip_against_the_open_circuit_target(tmp_path):
     columns = synthetic.table(25e-6, [LEAD], flat=[(LEAD + 10.5e-6, LEAD + 22e-6, 0.5)],
-                              keys=keys_for([LEAD]), tip=-0.497, cm_tip=1.112)
+                              keys=keys_for([LEAD]), tip=-0.497, cm_tip=1.112, az=synthetic.tip_autozero(LEAD))
     figures = run(tmp_path, "tip", columns)
     assert figures["error_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["cm_error_mv"] == pytest.approx(12.0, abs=0.01)
 
     # a target source of -0.49 V open circuit moves the error, whatever the pins show
     columns = synthetic.table(25e-6, [LEAD], flat=[(LEAD + 10.5e-6, LEAD + 22e-6, 0.5)],
-                              keys=keys_for([LEAD]), tip=-0.497, target=(0.85, 1.34), vcm=1.124)
+                              keys=keys_for([LEAD]), tip=-0.497, target=(0.85, 1.34), vcm=1.124,
+                              az=synthetic.tip_autozero(LEAD))
     figures = run(tmp_path, "tip", columns)
     assert figures["error_mv"] == pytest.approx(-7.0, abs=0.01)
     assert figures["cm_error_mv"] == pytest.approx(-24.0, abs=0.01)

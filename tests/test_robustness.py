@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from clamp import post
+from clamp.measure import MeasurementError
 from tests import synthetic
 
 LEAD = 2e-6
@@ -97,8 +98,13 @@ def test_vertical_interval_locked(tmp_path):
     keys = keys_for([lead for lead, _ in PULSES])
     csync = [(lead + 100e-9, lead + width + 100e-9) for lead, width in PULSES]
     figures = run(tmp_path, "vertical", vertical_columns(PULSES, keys, csync))
+    gap = figures.pop("az_gap_us")
     assert figures == pytest.approx({"key_errors": 0, "csync_errors": 0, "syncs": 6,
-                                     "csync_lead_ns": 100.0, "csync_trail_ns": 100.0}, abs=2)
+                                     "csync_lead_ns": 100.0, "csync_trail_ns": 100.0,
+                                     "az_phases": 6, "az_overlaps": 0}, abs=2)
+    # each phase starts 10 us after its key and lasts 6 us, so the half-line spacing of the
+    # equalizing pulses leaves 32 - 16 us less the phase's 30 ns extension before the next key
+    assert gap == pytest.approx(16.0 - 0.03, abs=0.01)
 
 
 def test_vertical_interval_faults(tmp_path):
@@ -147,3 +153,19 @@ def test_worst_held_tip_in_either_order(tmp_path, offsets):
     figures = run(tmp_path, "pal", columns)
     assert figures["worst_tip_error_mv"] == pytest.approx(-8.0, abs=0.01)
     assert figures["line_errors"] == 0
+
+
+def test_vertical_auto_zero_over_a_key(tmp_path):
+    # a phase that runs 20 us into the next equalizing pulse's key, and none at all
+    keys = keys_for([lead for lead, _ in PULSES])
+    csync = [(lead + 100e-9, lead + width + 100e-9) for lead, width in PULSES]
+    sample, inputs = synthetic.autozero_after(keys)
+    inputs[0] = (inputs[0][0], keys[1][0] + 0.5e-6)
+    columns = vertical_columns(PULSES, keys, csync)
+    columns["v(xdut.azi)"] = synthetic.logic(columns["time"], inputs)
+    figures = run(tmp_path, "vertical", columns)
+    assert figures["az_overlaps"] == 1 and figures["az_phases"] == 6
+    columns = vertical_columns(PULSES, keys, csync)
+    columns["v(xdut.azi)"] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasurementError, match="no auto-zero"):
+        run(tmp_path, "vertical", columns)
