@@ -5,6 +5,7 @@ whole IP, pair preset 50 mV off in D and in common mode, one key
 .include $ROOT/benches/common/video.spice
 .include $ROOT/benches/common/fixture.spice
 .include $ROOT/benches/common/save.spice
+.save v(xdut.xcore.oap) v(xdut.xcore.oan)
 
 vsupply vdd_o 0 {vdd}
 xvideo cvbs_o sync video_source t0=2u level=0.5
@@ -20,6 +21,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 10n 25u 0 20n
-wrdata tip.txt v(sync) v(cvbs_o) v(outp) v(outn) v(xdut.key) v(csync) v(vdd) i(vsupply) v(vtp_o) v(vtn_o) v(vcm_o)
+wrdata tip.txt v(sync) v(cvbs_o) v(outp) v(outn) v(xdut.key) v(csync) v(vdd) i(vsupply) v(vtp_o) v(vtn_o) v(vcm_o) v(xdut.az) v(xdut.azi) v(xdut.xcore.oap) v(xdut.xcore.oan)
 .endc
 .end
