@@ -8,7 +8,7 @@ CELLS := coupling_cap clamp_ota clamp_cmfb clamp_switch chroma_filter \
 # port order of every leaf cell, checked against the netlist
 PORTS_coupling_cap        := CVBS GSENSE OUTP OUTN VSS
 PORTS_clamp_switch        := OUTP OUTN OAP OAN KEY KEYB VDD VSS
-PORTS_clamp_ota           := OAP OAN INP INN VTP VTN CMC IBIAS VDD VSS
+PORTS_clamp_ota           := OAP OAN INP INN VTP VTN CMC AZ AZB AZI AZIB IBIAS VDD VSS
 PORTS_clamp_cmfb          := OAP OAN VCM CMC IBIAS VDD VSS
 PORTS_chroma_filter       := OUTP OUTN FP FN VSS
 PORTS_sync_slicer         := FP FN VTP VTN SYNC IBIAS VDD VSS
