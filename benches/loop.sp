@@ -24,6 +24,18 @@ xkeybn KEYB keyin VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as
 xkeyp KEY KEYB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xkeyn KEY KEYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
+* auto-zero phases held low, each through two inverters of kit devices
+vazin azin 0 0
+xazbp AZB azin VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xazbn AZB azin VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xazp AZ AZB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xazn AZ AZB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+vaziin aziin 0 0
+xazibp AZIB aziin VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xazibn AZIB aziin VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xazip AZI AZIB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xazin AZI AZIB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+
 * node load: coupling capacitors on 75 ohm, ADC inputs, wiring and the chroma filter
 vcvbs cvbs_src 0 0.6
 rcvbs cvbs_src CVBS 75
@@ -42,7 +54,14 @@ vdmp OAP INP dc 0 ac 0
 vdmn OAN INN dc 0 ac 0
 idmp 0 INP dc 0 ac 0
 idmn 0 INN dc 0 ac 0
-xota OAP OAN INP INN VTP VTN CMCO IBOTA VDD VSS clamp_ota
+xota OAP OAN INP INN VTP VTN CMCO AZ AZB AZI AZIB IBOTA VDD VSS clamp_ota
+
+* the hold capacitors keep what the sample phase stored: a first operating point with the
+* phases high finds it, and these sources then hold it through 1 ohm
+vholdp holdp 0 0.85
+rholdp holdp xota.cazp 1e15
+vholdn holdn 0 1.35
+rholdn holdn xota.cazn 1e15
 
 * common-mode break, the same two injections where the cmfb drives the ota sink gates
 xcmfb OAP OAN VCM CMCF IBCMFB VDD VSS clamp_cmfb
@@ -51,6 +70,23 @@ icmp 0 CMCO dc 0 ac 0
 
 .control
 set num_threads=1
+
+* the sample phase with the key open, then its levels held
+alter vkeyin dc=0
+op
+set supply = "$&v(vsup)"
+alter vazin dc=$supply
+alter vaziin dc=$supply
+op
+set held_p = "$&v(xota.cazp)"
+set held_n = "$&v(xota.cazn)"
+alter vholdp dc=$held_p
+alter vholdn dc=$held_n
+alter rholdp = 1
+alter rholdn = 1
+alter vazin dc=0
+alter vaziin dc=0
+alter vkeyin dc=$supply
 
 * each loop is broken by two runs, a series voltage and a shunt current at the same cut,
 * so that the loading on both sides of the cut is kept
@@ -63,6 +99,7 @@ alter vdmp acmag=0.5
 alter vdmn acmag=0.5
 alter vdmn acphase=180
 ac dec 40 0.01 1g
+set dm_keyed = $curplot
 let x = (v(inp)-v(inn))/(v(inp)-v(inn)-v(oap)+v(oan))
 let y = (i(vdmp)-i(vdmn))/(v(inp)-v(inn)-v(oap)+v(oan))
 alter vdmp acmag=0
@@ -71,8 +108,9 @@ alter idmp acmag=1
 alter idmn acmag=1
 alter idmn acphase=180
 ac dec 40 0.01 1g
+set dm_result = $curplot
 let z = (v(inp)-v(inn))/2
-let lg = 1/(ac1.x + z*ac1.y/ac1.x) - 1
+let lg = 1/({$dm_keyed}.x + z*{$dm_keyed}.y/{$dm_keyed}.x) - 1
 let lg_db = db(lg)
 let lg_ph = 180 + 180/pi*cph(lg)
 meas ac dm_gain_db find lg_db at=1
@@ -88,13 +126,15 @@ alter idmp acmag=0
 alter idmn acmag=0
 alter vcmp acmag=1
 ac dec 40 0.01 1g
+set cm_keyed = $curplot
 let x = v(cmco)/(v(cmco)-v(cmcf))
 let y = i(vcmp)/(v(cmco)-v(cmcf))
 alter vcmp acmag=0
 alter icmp acmag=1
 ac dec 40 0.01 1g
+set cm_result = $curplot
 let z = v(cmco)
-let lg = 1/(ac3.x + z*ac3.y/ac3.x) - 1
+let lg = 1/({$cm_keyed}.x + z*{$cm_keyed}.y/{$cm_keyed}.x) - 1
 let lg_db = db(lg)
 let lg_ph = 180 + 180/pi*cph(lg)
 meas ac cm_gain_db find lg_db at=1
@@ -111,6 +151,7 @@ alter vkeyin dc=0
 alter vdmp acmag=0.5
 alter vdmn acmag=0.5
 ac dec 40 0.01 1g
+set dm_open = $curplot
 let x = (v(inp)-v(inn))/(v(inp)-v(inn)-v(oap)+v(oan))
 let y = (i(vdmp)-i(vdmn))/(v(inp)-v(inn)-v(oap)+v(oan))
 alter vdmp acmag=0
@@ -119,7 +160,7 @@ alter idmp acmag=1
 alter idmn acmag=1
 ac dec 40 0.01 1g
 let z = (v(inp)-v(inn))/2
-let lg = 1/(ac5.x + z*ac5.y/ac5.x) - 1
+let lg = 1/({$dm_open}.x + z*{$dm_open}.y/{$dm_open}.x) - 1
 let lg_db = db(lg)
 let lg_ph = 180 + 180/pi*cph(lg)
 meas ac dm_ugf_open_hz when lg_db=0 fall=1
@@ -130,13 +171,14 @@ alter idmp acmag=0
 alter idmn acmag=0
 alter vcmp acmag=1
 ac dec 40 0.01 1g
+set cm_open = $curplot
 let x = v(cmco)/(v(cmco)-v(cmcf))
 let y = i(vcmp)/(v(cmco)-v(cmcf))
 alter vcmp acmag=0
 alter icmp acmag=1
 ac dec 40 0.01 1g
 let z = v(cmco)
-let lg = 1/(ac7.x + z*ac7.y/ac7.x) - 1
+let lg = 1/({$cm_open}.x + z*{$cm_open}.y/{$cm_open}.x) - 1
 let lg_db = db(lg)
 let lg_ph = 180 + 180/pi*cph(lg)
 meas ac cm_ugf_open_hz when lg_db=0 fall=1
@@ -159,10 +201,10 @@ echo "cm_pm_open_deg = $fig_cm_pm_open"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let dm_db = ac2.lg_db
-let dm_phase_deg = ac2.lg_ph - 180
-let cm_db = ac4.lg_db
-let cm_phase_deg = ac4.lg_ph - 180
+let dm_db = {$dm_result}.lg_db
+let dm_phase_deg = {$dm_result}.lg_ph - 180
+let cm_db = {$cm_result}.lg_db
+let cm_phase_deg = {$cm_result}.lg_ph - 180
 wrdata loop.txt dm_db dm_phase_deg cm_db cm_phase_deg
 
 .endc
