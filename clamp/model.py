@@ -35,18 +35,37 @@ class Parameters:
     hold: float               # effective hold of the tip as the line shows it
     noise: float              # rms noise on D as the key opens, from .noise
     temperature: float        # kelvin
+    az_ratio: float           # main pairs' gm over the auxiliary pairs' gm
+    az_step_p: float          # step of the P hold capacitor as AZ falls
+    az_step_n: float
+    az_shift: float           # OAP - OAN in the sample phase less OAP - OAN after it
 
     def __post_init__(self):
-        for name in ("gain", "tau", "window", "cap_p", "cap_n", "temperature"):
+        for name in ("gain", "tau", "window", "cap_p", "cap_n", "temperature", "az_ratio"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
 
 
-def static_error(p):
-    """Settled D against the target: offset and reference shift, and the finite gain's share
-    of the distance from the OTA's quiescent D (zero, by symmetry) to the target."""
+def unzeroed_error(p):
+    """Settled D against the target with no correction stored: offset and reference shift, and
+    the finite gain's share of the distance from the OTA's quiescent D (zero, by symmetry) to
+    the target."""
     quiescent = 0.0
     return p.gain / (1 + p.gain) * (p.offset + p.reference_shift) + (quiescent - p.target) / (1 + p.gain)
+
+
+def autozero_residual(p):
+    """What the sample phase leaves on D. It stores the level that nulls the output current of
+    every device, the auxiliary pairs' own offset included, so what remains is the hold
+    capacitors' steps as AZ falls, through the auxiliary pairs, and the output's shift between
+    the sample phase and the key over the gain."""
+    return -(p.az_step_p - p.az_step_n) / p.az_ratio + p.az_shift / p.gain
+
+
+def static_error(p):
+    """Settled D against the target after a sample phase: the reference shift, which the sample
+    phase takes as the target, and the auto-zero residual."""
+    return p.gain / (1 + p.gain) * p.reference_shift + autozero_residual(p)
 
 
 def settling(p):

@@ -126,14 +126,60 @@ def current_at(level, levels, currents):
     return float(np.interp(level, levels, currents))
 
 
+def noise_floor(path):
+    """Total rms noise of a .noise run and the rms of its sources whose density is finite, both
+    integrated over the run's band, with the names of the sources that are not finite.
+
+    The table holds the output spectrum and every source's density in V/sqrt(Hz), each device's
+    total beside its parts. ngspice writes nan for a source whose thermal density is negative,
+    as a fully-on nfet_g5v0d10v5 has, and keeps that source with its sign in the spectrum, so a
+    total below the floor is an estimate that such sources have lowered.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: no data")
+    header = lines[0].split()
+    if not header or header[0] != "frequency" or "onoise_spectrum" not in header:
+        raise MeasurementError(f"{path}: no frequency or no onoise_spectrum column")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise MeasurementError(f"{path}: not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: rows and header differ in length")
+    frequency, spectrum = data[:, 0], data[:, header.index("onoise_spectrum")]
+    if not (np.all(np.isfinite(spectrum)) and np.all(np.diff(frequency) > 0)):
+        raise MeasurementError(f"{path}: the spectrum is not finite or the frequency does not rise")
+
+    # a device's total is the parent of its parts (NAME.id, NAME_thermal), so only leaves count
+    sources = [name for name in header if name.startswith("onoise") and name != "onoise_spectrum"]
+    parents = {name.rsplit(sep, 1)[0] for name in sources for sep in "._"}
+    leaves = [index for index, name in enumerate(header) if name in sources and name not in parents]
+    if not leaves:
+        raise MeasurementError(f"{path}: no noise sources")
+    finite = [index for index in leaves if np.all(np.isfinite(data[:, index]))]
+    skipped = [header[index] for index in leaves if index not in finite]
+    floor = np.trapezoid((data[:, finite] ** 2).sum(axis=1), frequency)
+    total = np.trapezoid(spectrum ** 2, frequency)
+    return float(np.sqrt(total)), float(np.sqrt(floor)), skipped
+
+
 def block_parameters(space):
     """Runs the block decks and gathers the model's parameters."""
-    balance = printed_figures(space.simulate(DECKS / "ota.sp"), ["y_balance_v", "gain_balance"])
+    balance = printed_figures(space.simulate(DECKS / "ota.sp"), ["y_balance_v", "gain_balance", "gain_hold"])
     loop = printed_figures(space.simulate(DECKS / "ota_loop.sp"), ["gain_loop"])
+    autozero = printed_figures(space.simulate(DECKS / "autozero.sp"), ["step_p_v", "step_n_v", "shift_v"])
     key = printed_figures(space.simulate(DECKS / "key.sp"), ["window_s"])
     node = printed_figures(space.simulate(DECKS / "node.sp"), ["cap_p_f", "cap_n_f"])
     hold = printed_figures(space.simulate(DECKS / "hold.sp"), ["ref_p_a", "ref_n_a"])
     noise = printed_figures(space.simulate(DECKS / "noise.sp"), ["noise_v"])
+    total, floor, _ = noise_floor(space.path("noise.txt"))
+    if total < floor * (1 - 1e-3) or noise["noise_v"] < floor * (1 - 1e-2):
+        raise MeasurementError(f"the noise estimate of {noise['noise_v']:.4g} V lies below its sources with a "
+                               f"finite density ({floor:.4g} V), so a negative density lowers it")
     space.simulate(DECKS / "core.sp")
 
     sweep = measure.read_table(space.path("hold.txt"), ["into_p", "into_n"], scale="v-sweep")
@@ -145,8 +191,8 @@ def block_parameters(space):
     coupling_sync, coupling_flat = coupling_gains(t, d, core["v(cvbs)"], HELD, PORCH, FLAT)
     opening = (OPEN + OPENING[0], OPEN + OPENING[1])
 
-    if balance["gain_balance"] <= 0:
-        raise MeasurementError("the OTA's gain at balance is not positive")
+    if balance["gain_balance"] <= 0 or balance["gain_hold"] <= 0:
+        raise MeasurementError("the OTA's gain at balance, from its inputs or its hold capacitors, is not positive")
     # the key is taken to close on the sync's leading edge; the slicer's delay is left out
     key_end = key["window_s"]
     return model.Parameters(
@@ -172,6 +218,10 @@ def block_parameters(space):
                                   SYNC_AMPLITUDE, FLAT_STEP),
         noise=noise["noise_v"],
         temperature=float(os.environ["SIGNOFF_TEMP"]) + 273.15,
+        az_ratio=balance["gain_balance"] / balance["gain_hold"],
+        az_step_p=autozero["step_p_v"],
+        az_step_n=autozero["step_n_v"],
+        az_shift=autozero["shift_v"],
     )
 
 
@@ -189,6 +239,8 @@ def report(p, transistors):
         "tip_error_mv": transistors * 1e3,
         "held_mv": model.held_error(p) * 1e3,
         "static_mv": model.static_error(p) * 1e3,
+        "unzeroed_mv": model.unzeroed_error(p) * 1e3,
+        "autozero_uv": model.autozero_residual(p) * 1e6,
         "settling_mv": model.settling(p) * 1e3,
         "injection_mv": model.injection(p) * 1e3,
         "coupling_mv": model.coupling(p) * 1e3,
@@ -197,6 +249,10 @@ def report(p, transistors):
         "noise_uv": p.noise * 1e6,
         "ktc_uv": model.ktc_noise(p) * 1e6,
         "gain": p.gain,
+        "az_ratio": p.az_ratio,
+        "az_step_p_uv": p.az_step_p * 1e6,
+        "az_step_n_uv": p.az_step_n * 1e6,
+        "az_shift_mv": p.az_shift * 1e3,
         "offset_uv": p.offset * 1e6,
         "reference_shift_uv": p.reference_shift * 1e6,
         "tau_ns": p.tau * 1e9,

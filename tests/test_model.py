@@ -9,24 +9,45 @@ NOMINAL = model.Parameters(
     target=-0.5, gain=1000.0, offset=0.0, reference_shift=0.0, start=0.05, window=1.4e-6,
     tau=0.2e-6, charge_p=0.0, charge_n=0.0, cap_p=10e-12, cap_n=10e-12, leak_p=0.0,
     leak_n=0.0, leak_white_p=0.0, leak_white_n=0.0, coupling_sync=0.86, coupling_flat=0.86,
-    sync_amplitude=0.3, hold=5e-6, noise=40e-6, temperature=300.0)
+    sync_amplitude=0.3, hold=5e-6, noise=40e-6, temperature=300.0, az_ratio=8.0, az_step_p=0.0,
+    az_step_n=0.0, az_shift=0.0)
 
 
 def with_(**changes):
     return dataclasses.replace(NOMINAL, **changes)
 
 
-def test_finite_gain_leaves_the_distance_over_one_plus_gain():
-    assert model.static_error(NOMINAL) == pytest.approx(0.5e-3, rel=0.002)
-    assert model.static_error(with_(target=0.5)) == pytest.approx(-0.5e-3, rel=0.002)
-    assert model.static_error(with_(gain=2000.0)) == pytest.approx(0.25e-3, rel=0.002)
+def test_finite_gain_leaves_the_distance_over_one_plus_gain_without_a_correction():
+    assert model.unzeroed_error(NOMINAL) == pytest.approx(0.5e-3, rel=0.002)
+    assert model.unzeroed_error(with_(target=0.5)) == pytest.approx(-0.5e-3, rel=0.002)
+    assert model.unzeroed_error(with_(gain=2000.0)) == pytest.approx(0.25e-3, rel=0.002)
 
 
-def test_offset_and_reference_shift_pass_at_the_loop_gain():
+def test_offset_and_reference_shift_pass_at_the_loop_gain_without_a_correction():
     stiff = with_(gain=1e6, offset=2e-3)
-    assert model.static_error(stiff) == pytest.approx(2e-3, rel=0.001)
+    assert model.unzeroed_error(stiff) == pytest.approx(2e-3, rel=0.001)
     stiff = with_(gain=1e6, offset=-2e-3, reference_shift=0.5e-3)
-    assert model.static_error(stiff) == pytest.approx(-1.5e-3, rel=0.001)
+    assert model.unzeroed_error(stiff) == pytest.approx(-1.5e-3, rel=0.001)
+
+
+def test_sample_phase_nulls_the_offset_and_the_finite_gain_but_not_the_reference_shift():
+    assert model.static_error(with_(offset=2e-3)) == pytest.approx(0.0, abs=1e-12)
+    assert model.static_error(with_(target=0.5)) == pytest.approx(0.0, abs=1e-12)
+    assert model.static_error(with_(gain=1e6, reference_shift=0.5e-3)) == pytest.approx(0.5e-3, rel=0.001)
+
+
+def test_hold_steps_pass_through_the_auxiliary_pairs():
+    assert model.autozero_residual(with_(az_step_p=8e-6)) == pytest.approx(-1e-6, rel=1e-9)
+    assert model.autozero_residual(with_(az_step_n=8e-6)) == pytest.approx(1e-6, rel=1e-9)
+    assert model.autozero_residual(with_(az_step_p=8e-6, az_ratio=16.0)) == pytest.approx(-0.5e-6, rel=1e-9)
+    assert model.autozero_residual(with_(az_step_p=8e-6, az_step_n=8e-6)) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_output_shift_passes_over_the_gain():
+    assert model.autozero_residual(with_(az_shift=1e-3)) == pytest.approx(1e-6, rel=1e-9)
+    assert model.autozero_residual(with_(az_shift=-1e-3, gain=2000.0)) == pytest.approx(-0.5e-6, rel=1e-9)
+    both = with_(az_shift=1e-3, az_step_p=8e-6, reference_shift=0.2e-3)
+    assert model.static_error(both) == pytest.approx(1000 / 1001 * 0.2e-3 + 1e-6 - 1e-6, rel=1e-9)
 
 
 def test_settling_left_at_the_end_of_the_window():
@@ -73,7 +94,7 @@ def test_effective_hold():
         model.effective_hold(1.5e-6, 16e-6, 9e-6, 0.3, 0.5)
 
 
-@pytest.mark.parametrize("name", ["gain", "tau", "window", "cap_p", "cap_n", "temperature"])
+@pytest.mark.parametrize("name", ["gain", "tau", "window", "cap_p", "cap_n", "temperature", "az_ratio"])
 def test_parameters_that_must_be_positive(name):
     with pytest.raises(ValueError):
         with_(**{name: 0.0})

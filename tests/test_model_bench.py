@@ -105,3 +105,53 @@ def test_a_failed_simulation_fails(tmp_path):
 def test_main_without_its_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main() == 1
+
+
+def noise_table(path, columns, spectrum, frequency=None):
+    frequency = np.linspace(0, 1e6, 101) if frequency is None else frequency
+    names = ["frequency", "frequency", "inoise_spectrum", "onoise_spectrum", *columns]
+    rows = [[f, f, 0.0, spectrum, *columns.values()] for f in frequency]
+    text = " ".join(names) + "\n" + "\n".join(" ".join(str(value) for value in row) for row in rows) + "\n"
+    path.write_text(text)
+    return path
+
+
+def test_noise_floor_of_finite_sources(tmp_path):
+    a, b = 1e-8, 2e-8
+    columns = {"onoise.m.x1.msky130_fd_pr__nfet_g5v0d10v5": a, "onoise.m.x1.msky130_fd_pr__nfet_g5v0d10v5.id": a,
+               "onoise_r.x2.rbody": b, "onoise_r.x2.rbody_thermal": b}
+    path = noise_table(tmp_path / "noise.txt", columns, np.hypot(a, b))
+    total, floor, skipped = model_bench.noise_floor(path)
+    assert total == pytest.approx(np.sqrt(5e-16 * 1e6), rel=1e-6)
+    assert floor == pytest.approx(total, rel=1e-6)
+    assert skipped == []
+
+
+def test_noise_floor_above_a_total_that_a_negative_density_lowers(tmp_path):
+    a, b, c = 1e-8, 2e-8, 1e-8
+    columns = {"onoise_r.x2.rbody": b, "onoise.m.x1.msky130_fd_pr__nfet_g5v0d10v5.id": float("nan"),
+               "onoise.m.x1.msky130_fd_pr__nfet_g5v0d10v5.rd": a}
+    path = noise_table(tmp_path / "noise.txt", columns, np.sqrt(a * a + b * b - c * c))
+    total, floor, skipped = model_bench.noise_floor(path)
+    assert floor == pytest.approx(np.sqrt(5e-16 * 1e6), rel=1e-6)
+    assert total == pytest.approx(np.sqrt(4e-16 * 1e6), rel=1e-6)
+    assert skipped == ["onoise.m.x1.msky130_fd_pr__nfet_g5v0d10v5.id"]
+
+
+def test_noise_table_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_bench.noise_floor(tmp_path / "none.txt")
+    path = noise_table(tmp_path / "noise.txt", {"onoise_r.x2.rbody": 1e-8}, 1e-8)
+    path.write_text(path.read_text().replace("onoise_spectrum", "onoise_other"))
+    with pytest.raises(MeasurementError):
+        model_bench.noise_floor(path)
+    path = noise_table(tmp_path / "noise.txt", {"onoise_r.x2.rbody": 1e-8}, 1e-8)
+    path.write_text(path.read_text().replace("1e-08", "1e-0x", 1))
+    with pytest.raises(MeasurementError):
+        model_bench.noise_floor(path)
+    path = noise_table(tmp_path / "noise.txt", {"onoise_r.x2.rbody": 1e-8}, 1e-8, frequency=np.linspace(1e6, 0, 101))
+    with pytest.raises(MeasurementError):
+        model_bench.noise_floor(path)
+    path = noise_table(tmp_path / "noise.txt", {}, 1e-8)
+    with pytest.raises(MeasurementError):
+        model_bench.noise_floor(path)

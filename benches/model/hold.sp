@@ -4,6 +4,11 @@
 
 vkeyin keyin 0 0
 xkey keyin KEY KEYB VDD VSS key_driver
+* auto-zero phases low
+vazin azin 0 0
+xaz azin AZ AZB VDD VSS key_driver
+vaziin aziin 0 0
+xazi aziin AZI AZIB VDD VSS key_driver
 
 * OUTN stays on the tip's level, since GSENSE carries no video
 vnodep OUTP 0 0.85
@@ -11,7 +16,10 @@ vnoden OUTN 0 1.35
 
 xnext OUTP OUTN VTP VTN IBSLICE IBUND VDD VSS next_stages
 xswitch OUTP OUTN OAP OAN KEY KEYB VDD VSS clamp_switch
-xota OAP OAN OAP OAN VTP VTN CMC IBOTA VDD VSS clamp_ota
+xota OAP OAN OAP OAN VTP VTN CMC AZ AZB AZI AZIB IBOTA VDD VSS clamp_ota
+* the hold capacitors on the references, which the dc runs need since they float
+vholdp xota.CAZP 0 0.85
+vholdn xota.CAZN 0 1.35
 xcmfb OAP OAN VCM CMC IBCMFB VDD VSS clamp_cmfb
 
 .control

@@ -6,9 +6,13 @@ vsync sync_source 0 pwl(0 0 2u 0 2.005u {vdd} 6.7u {vdd} 6.705u 0)
 rsync sync_source sync 1k
 vunder under 0 0
 
-xkey sync under bias_good key keyb csync ib_key VDD VSS key_timing
+xkey sync under bias_good key keyb az azb azi azib csync ib_key VDD VSS key_timing
 ckey key 0 0.3p
 ckeyb keyb 0 0.3p
+caz az 0 50f
+cazb azb 0 50f
+cazi azi 0 50f
+cazib azib 0 50f
 ccsync csync 0 100f
 
 .ic v(xkey.window_rc)=0 v(xkey.watch_rc)={vdd}

@@ -4,6 +4,11 @@
 
 vkeyin keyin 0 0
 xkey keyin KEY KEYB VDD VSS key_driver
+* auto-zero phases low
+vazin azin 0 0
+xaz azin AZ AZB VDD VSS key_driver
+vaziin aziin 0 0
+xazi aziin AZI AZIB VDD VSS key_driver
 
 vcvbs cvbs_src 0 0.3
 rcvbs cvbs_src CVBS 75
@@ -18,7 +23,10 @@ iacp 0 OUTP dc 0 ac 1
 iacn 0 OUTN dc 0 ac 0
 
 xnext OUTP OUTN VTP VTN IBSLICE IBUND VDD VSS next_stages
-xcore CVBS GSENSE OUTP OUTN VTP VTN VCM KEY KEYB IBOTA IBCMFB VDD VSS clamp_core
+xcore CVBS GSENSE OUTP OUTN VTP VTN VCM KEY KEYB AZ AZB AZI AZIB IBOTA IBCMFB VDD VSS clamp_core
+* the hold capacitors on the references, which the ac run needs since they float
+vholdp xcore.xota.CAZP 0 0.85
+vholdn xcore.xota.CAZN 0 1.35
 
 .control
 set num_threads=1
