@@ -59,9 +59,9 @@ xota OAP OAN INP INN VTP VTN CMCO AZ AZB AZI AZIB IBOTA VDD VSS clamp_ota
 * the hold capacitors keep what the sample phase stored: a first operating point with the
 * phases high finds it, and these sources then hold it through 1 ohm
 vholdp holdp 0 0.85
-rholdp holdp xota.cazp 1e15
+rholdp holdp xota.CAZP 1e15
 vholdn holdn 0 1.35
-rholdn holdn xota.cazn 1e15
+rholdn holdn xota.CAZN 1e15
 
 * common-mode break, the same two injections where the cmfb drives the ota sink gates
 xcmfb OAP OAN VCM CMCF IBCMFB VDD VSS clamp_cmfb
@@ -78,8 +78,8 @@ set supply = "$&v(vsup)"
 alter vazin dc=$supply
 alter vaziin dc=$supply
 op
-set held_p = "$&v(xota.cazp)"
-set held_n = "$&v(xota.cazn)"
+set held_p = "$&v(xota.CAZP)"
+set held_n = "$&v(xota.CAZN)"
 alter vholdp dc=$held_p
 alter vholdn dc=$held_n
 alter rholdp = 1
