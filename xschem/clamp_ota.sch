@@ -481,12 +481,11 @@ T {100/2 cascode} 1990 -540 0 0 0.25 0.25 {}
 T {50/4 sink, gm for the
 CM loop, low vdsat} 1430 -170 0 0 0.25 0.25 {}
 T {50/4 sink} 1990 -170 0 0 0.25 0.25 {}
-T {fixed step of
-0.49 V, I R} 1690 -470 0 0 0.25 0.25 {}
+T {fixed step of 0.49 V, I R} 1700 -620 0 0 0.25 0.25 {}
 T {replica of the sinks at
 their current density,
 so the sink vds is
-vdsat plus the step} 1690 -240 0 0 0.25 0.25 {}
+vdsat plus the step} 1700 -170 0 0 0.25 0.25 {}
 T {3 pF fixed load,
 2 x 27.24 um} 2180 -1000 0 0 0.25 0.25 {}
 T {0.75 pF Miller to the sinks,
