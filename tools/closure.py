@@ -107,6 +107,17 @@ def crossing_checks():
             "cm_error_mv": Check("mV", limits=[budget("clamp_cmfb budget, nominal", -10, 10)]),
             "idd_ota_ua": Check("uA", limits=[budget("clamp_ota budget", high=80)]),
             "idd_cmfb_ua": Check("uA", limits=[budget("clamp_cmfb budget", high=15)]),
+            "saturation_tip_v": Check("V", limits=[budget("clamp_ota budget, sinks, cascodes and top sources", low=0.1)]),
+            "saturation_white_v": Check("V", limits=[budget("clamp_ota budget, sinks, cascodes and top sources",
+                                                            low=0.1)]),
+            "saturation_step_v": Check("V", limits=[budget("clamp_ota budget, sinks, cascodes and top sources",
+                                                           low=0.1)]),
+        },
+        "core_autozero": {
+            "sigma_mv": Check("mV", limits=[budget("clamp_ota budget, offset on D after AZ, sigma", high=0.3)]),
+            "oap_settle_mv": Check("mV", limits=[budget("clamp_ota budget, 8 us after AZ", high=0.1)]),
+            "oan_settle_mv": Check("mV", limits=[budget("clamp_ota budget, 8 us after AZ", high=0.1)]),
+            "idd_ota_ua": Check("uA", limits=[budget("clamp_ota budget", high=80)]),
         },
         "slice_filter": {
             "burst358_mv": Check("mV", limits=[budget("chroma_filter budget", low=30)]),
@@ -458,7 +469,7 @@ def header_agrees(corner):
         raise Fault(f"{path.relative_to(ROOT)} does not describe corner {corner['name']} of the configuration")
 
 
-BLOCK_DECKS = ["core_op", "slice_filter", "slice_slicer", "slice_under", "timing_key"]
+BLOCK_DECKS = ["core_op", "core_autozero", "slice_filter", "slice_slicer", "slice_under", "timing_key"]
 BUDGETED_BENCHES = ["startup"]
 
 CROSSINGS_LEAD = """\
