@@ -118,21 +118,46 @@ proc tracks {pins y0 pitch maxlevels} {
             dict set span $net [list [expr {min($a, $colx($net))}] [expr {max($b, $colx($net))}]]
         }
     }
+    # in a cell drawn about an axis the tracks reaching farthest from it are
+    # handed out first, so that mirrored nets get the same levels
     set order [lsort -command {apply {{p q} {
         upvar span span
         expr {[lindex [dict get $span $p] 0] - [lindex [dict get $span $q] 0]}}}} [dict keys $span]]
-    set ends {}
+    global track_axis
+    set level {}
+    if {[info exists track_axis]} {
+        set reach [lsort -integer -decreasing -index 1 [lmap net $order {
+            lassign [dict get $span $net] a b
+            list $net [expr {max(abs($a - $track_axis), abs($b - $track_axis))}]}]]
+        set level [levels $span [lmap r $reach {lindex $r 0}] $maxlevels]
+    }
+    if {$level eq ""} {set level [levels $span $order $maxlevels]}
+    if {$level eq ""} {error "tracks: no room for [lindex $order end]"}
+    foreach net $order {
+        lassign [dict get $span $net] a b
+        set k [dict get $level $net]
+        set y [expr {$y0 + $k * $pitch}]
+        strip metal2 [expr {$a - 50}] $y [expr {$b + 50}] $y 72
+        if {[info exists colx($net)]} {tap_column $net $y}
+    }
+    return $level
+}
+
+# each net in turn takes the lowest level where it overlaps no other;
+# empty when more than maxlevels are needed
+proc levels {span order maxlevels} {
+    set taken {}
     set level [dict create]
     foreach net $order {
         lassign [dict get $span $net] a b
         set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] + 200 > $a} {incr k}
-        if {$k == [llength $ends]} {lappend ends $b} else {lset ends $k $b}
-        if {$k >= $maxlevels} {error "tracks: no room for $net"}
+        foreach t [lsort -integer -index 0 $taken] {
+            lassign $t tk ta tb
+            if {$tk == $k && $ta < $b + 200 && $a < $tb + 200} {incr k}
+        }
+        if {$k >= $maxlevels} {return {}}
+        lappend taken [list $k $a $b]
         dict set level $net $k
-        set y [expr {$y0 + $k * $pitch}]
-        strip metal2 [expr {$a - 50}] $y [expr {$b + 50}] $y 72
-        if {[info exists colx($net)]} {tap_column $net $y}
     }
     return $level
 }
@@ -141,10 +166,16 @@ proc tracks {pins y0 pitch maxlevels} {
 # is the lower left of its ring centre line, gates lists the net of every
 # finger and stripes the net of every diffusion stripe, both from the left
 proc mos {name type w l nf x y gates stripes} {
-    # the ring's sides are strapped too, their contacts kept 0.45 um from
-    # the corners, where they would crowd the bottom row's
-    if {$type eq "n"} {set ring 162} else {set ring 167}
-    set gh [expr {(int(round($w * 100)) + $ring) / 100.0}]
+    # the generator's stripe ends, gate pad edges and ring line, measured from
+    # its output since it shifts the device down when there is no lower gate contact
+    if {$type eq "n"} {set off {19 43 1 47 162}} else {set off {24 48 5 51 167}}
+    lassign $off lo hi g0 g1 ring
+    set hw [expr {int(round($w * 100))}]
+    set hy [expr {$hw + $ring}]
+
+    # the ring's sides are strapped too, their contacts kept 0.45 um from the
+    # corners, where they would crowd the bottom row's
+    set gh [expr {$hy / 100.0}]
     set side [expr {100.0 * ($gh - 0.9) / ($gh - 0.17)}]
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}fet_g5v0d10v5 $name w $w l $l nf $nf \
@@ -153,12 +184,6 @@ proc mos {name type w l nf x y gates stripes} {
     if {[llength $gates] == 1} {set gates [lrepeat $nf $gates]}
     set pitch [iu [expr {$l + 0.29}]]
     set hx [expr {$nf * $pitch / 2 + 134}]
-    set hw [expr {int(round($w * 100))}]
-    # the generator's stripe ends, gate pad edges and ring line, measured from
-    # its output since it shifts the device down when there is no lower gate contact
-    if {$type eq "n"} {set off {19 43 1 47 162}} else {set off {24 48 5 51 167}}
-    lassign $off lo hi g0 g1 ring
-    set hy [expr {$hw + $ring}]
     set cx [expr {$x + $hx}]
     set cy [expr {$y + $hy}]
     foreach sx [list $x [expr {$x + 2 * $hx}]] {
@@ -426,10 +451,11 @@ proc name_net {net y} {
 }
 
 proc finish {cell} {
-    global colx colpts bbox
+    global colx colpts bbox track_axis
     draw_columns
     array unset colx
     array unset colpts
+    unset -nocomplain track_axis
     select top cell
     set bbox($cell) [box values]
     save $cell
@@ -438,6 +464,7 @@ proc finish {cell} {
 # transmission gates
 load clamp_switch
 # the two gates are mirror images about the axis at x = 1602
+set track_axis 1602
 foreach {net x} {VSS 100 OUTP 260 OAP 420 KEY 1522} {
     column $net $x
 }
@@ -470,6 +497,7 @@ finish clamp_switch
 # shared ones on the axis; the column band is ordered the same way
 load clamp_ota
 set axis 0
+set track_axis $axis
 set row_half 0
 set band {CAZP VTP net6 net8 INP OAP net14 net3 net11 net2
           VDD AZI AZIB IBIAS net1 net12 net13 CMC AZ AZB VSS
@@ -713,15 +741,15 @@ for {set row 0} {$row < 4} {incr row} {
 for {set k 0} {$k <= 4} {incr k} {
     set y [pin_y $k]
     if {$k % 2 == 0} {
-        rect metal3 -2000 $y [expr {$right + 40}] [expr {$y + 200}]
+        rect metal3 -2000 $y [expr {$right + 40}] [expr {$y + $gap_y - 560}]
     } else {
-        rect metal3 -40 $y [expr {$right + $gap_x + $ring + 880}] [expr {$y + 200}]
+        rect metal3 -40 $y [expr {$right + $gap_x + $ring + 880}] [expr {$y + $gap_y - 560}]
     }
 }
 set spine_a -2000
 set spine_b [expr {$right + $gap_x + $ring + 580}]
-rect metal3 $spine_a [pin_y 0] [expr {$spine_a + 300}] [expr {[pin_y 4] + 200}]
-rect metal3 $spine_b [pin_y 1] [expr {$spine_b + 300}] [expr {[pin_y 3] + 200}]
+rect metal3 $spine_a [pin_y 0] [expr {$spine_a + 300}] [expr {[pin_y 4] + $gap_y - 560}]
+rect metal3 $spine_b [pin_y 1] [expr {$spine_b + 300}] [expr {[pin_y 3] + $gap_y - 560}]
 
 # node lines on metal 4 in the gaps between columns, down through the
 # dummy ring to two spines below it; OUTN's cross under OUTP's on metal 3
