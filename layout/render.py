@@ -21,8 +21,9 @@ for layer, datatype, colour, stipple in layers:
     props.frame_color = int(colour[1:], 16)
     props.dither_pattern = stipple
     view.insert_layer(view.end_layers(), props)
-view.zoom_fit()
+# the picture takes the cell's own proportions
+box = view.cellview(0).layout().top_cell().dbbox()
 size = int(width)
-box = view.box()
 height = max(1, int(size * box.height() / box.width()))
+view.zoom_box(box)
 view.save_image(png, size, height)
