@@ -13,7 +13,7 @@ PORTS_clamp_cmfb          := OAP OAN VCM CMC IBIAS VDD VSS
 PORTS_chroma_filter       := OUTP OUTN FP FN VSS
 PORTS_sync_slicer         := FP FN VTP VTN SYNC IBIAS VDD VSS
 PORTS_undershoot_detector := FP FN VTP VTN UNDER IBIAS VDD VSS
-PORTS_key_timing          := SYNC UNDER BIAS_GOOD KEY KEYB CSYNC IBIAS VDD VSS
+PORTS_key_timing          := SYNC UNDER BIAS_GOOD KEY KEYB AZ AZB AZI AZIB CSYNC IBIAS VDD VSS
 PORTS_bias_gen            := IB_OTA IB_CMFB IB_SLICE IB_UND IB_KEY BIAS_GOOD VDD VSS
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 100 -20 100 340 {}
-L 4 100 340 -100 340 {}
-L 4 -100 340 -100 -20 {}
+L 4 100 -20 100 500 {}
+L 4 100 500 -100 500 {}
+L 4 -100 500 -100 -20 {}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=SYNC dir=in}
 T {SYNC} -95 -8 0 0 0.2 0.2 {}
@@ -24,16 +24,28 @@ L 4 100 160 120 160 {}
 B 5 117.5 157.5 122.5 162.5 {name=KEYB dir=out}
 T {KEYB} 95 152 0 1 0.2 0.2 {}
 L 4 100 200 120 200 {}
-B 5 117.5 197.5 122.5 202.5 {name=CSYNC dir=out}
-T {CSYNC} 95 192 0 1 0.2 0.2 {}
+B 5 117.5 197.5 122.5 202.5 {name=AZ dir=out}
+T {AZ} 95 192 0 1 0.2 0.2 {}
 L 4 100 240 120 240 {}
-B 5 117.5 237.5 122.5 242.5 {name=IBIAS dir=inout}
-T {IBIAS} 95 232 0 1 0.2 0.2 {}
+B 5 117.5 237.5 122.5 242.5 {name=AZB dir=out}
+T {AZB} 95 232 0 1 0.2 0.2 {}
 L 4 100 280 120 280 {}
-B 5 117.5 277.5 122.5 282.5 {name=VDD dir=inout}
-T {VDD} 95 272 0 1 0.2 0.2 {}
+B 5 117.5 277.5 122.5 282.5 {name=AZI dir=out}
+T {AZI} 95 272 0 1 0.2 0.2 {}
 L 4 100 320 120 320 {}
-B 5 117.5 317.5 122.5 322.5 {name=VSS dir=inout}
-T {VSS} 95 312 0 1 0.2 0.2 {}
+B 5 117.5 317.5 122.5 322.5 {name=AZIB dir=out}
+T {AZIB} 95 312 0 1 0.2 0.2 {}
+L 4 100 360 120 360 {}
+B 5 117.5 357.5 122.5 362.5 {name=CSYNC dir=out}
+T {CSYNC} 95 352 0 1 0.2 0.2 {}
+L 4 100 400 120 400 {}
+B 5 117.5 397.5 122.5 402.5 {name=IBIAS dir=inout}
+T {IBIAS} 95 392 0 1 0.2 0.2 {}
+L 4 100 440 120 440 {}
+B 5 117.5 437.5 122.5 442.5 {name=VDD dir=inout}
+T {VDD} 95 432 0 1 0.2 0.2 {}
+L 4 100 480 120 480 {}
+B 5 117.5 477.5 122.5 482.5 {name=VSS dir=inout}
+T {VSS} 95 472 0 1 0.2 0.2 {}
 T {@name} -100 -40 0 0 0.2 0.2 {}
-T {@symname} -100 345 0 0 0.2 0.2 {}
+T {@symname} -100 505 0 0 0.2 0.2 {}
