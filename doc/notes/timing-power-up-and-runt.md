@@ -18,7 +18,7 @@
 
 **Fix.** FIRE now falls slowly (M20 0.5/8 into 0.2 pF, about 100 ns), so TRIG lasts until the window comparator has switched and ARMED has fallen, as it does for a sync. The KEY gate ORs TRIG, WIN and UNDER_D, so every KEY that the slicer or the watchdog starts is one pulse a window long. An undershoot key passes through UNDER_D, which rises with UNDER and falls about 70 ns after it (M82 0.5/8 into 0.2 pF), so no key is shorter than that.
 
-A first version held TRIG through its own feedback until ARMED fell. That latch was bistable whenever ARMED was high, and a run of the block bench with 20 ns steps and gear integration at ff_hot set it with no trigger at the end of the power-up window, which started a second window. The slow FIRE fall does the same job without a latch.
+A first version held TRIG through its own feedback until ARMED fell. That latch was bistable whenever ARMED was high, and a run of the block bench with 20 ns steps and gear integration at ff_hot set it with no trigger at the end of the power-up window, which started a second window. The slow FIRE fall does the same job without a latch. It was later replaced by a latch that holds its state on the window capacitor (timing-key-gate-latch.md).
 
 ## Block benches
 

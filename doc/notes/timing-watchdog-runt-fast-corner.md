@@ -15,3 +15,5 @@
 | ss_hot_high | 1.834 | 1.786 | 1.807 | 153.7 |
 
 These are from copies of `benches/blocks/timing_key.sp` with the crossing's model header and the netlist's C14 changed, under build/probe. The case is kept in `make crossings`, which now judges the shortest KEY (at least 50 ns) and the watchdog window (1.0 to 1.9 us) at every crossing.
+
+C14 was later removed and M20 made 1/0.5, once the trigger was held by the window capacitor until ARMED falls (timing-key-gate-latch.md).
