@@ -138,10 +138,10 @@ def tip(run):
 
 
 def autozero_shift(run):
-    """Shift of the OTA's differential output from the end of the last auto-zero phase before
-    the key to 20 ns before the key closes."""
+    """Shift of the OTA's differential output from the end of the last auto-zero input phase
+    before the key to 20 ns before the key closes."""
     key = run.keys[0].start
-    before = [phase for phase in run.az if phase.end < key]
+    before = [phase for phase in run.azi if phase.end < key]
     if not before:
         raise MeasurementError("no auto-zero phase ends before the key")
     output = run.table["v(xdut.xcore.oap)"] - run.table["v(xdut.xcore.oan)"]
