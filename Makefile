@@ -130,10 +130,11 @@ robustness: setup netlists layout
 	python3 tools/closure.py robustness
 
 # the held tip over 100 mismatch seeds at ss_cold and ff_hot, written to doc/population-LABEL.md
-# (about 15 minutes on four threads)
+# (about 20 minutes on four threads)
 POPULATION ?= $(shell git rev-parse --short HEAD)
+POPULATION_CORES ?= 4
 population: setup netlists layout
-	python3 tools/population.py $(POPULATION)
+	python3 tools/population.py $(POPULATION) --cores $(POPULATION_CORES)
 
 # the project's test command: own tests, the drawn core, then the sign-off of every configuration
 check: test layout

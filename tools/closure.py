@@ -543,7 +543,7 @@ def robustness(out):
     names = [corner["name"] for corner in corners]
     folder = out / "signoff"
     command = ["signoff", "sim", "runs/robustness.toml", *ROBUSTNESS_BENCHES, "--corner", ",".join(names),
-               "-j", str(PARALLEL), "--samples", "0", "--out", str(folder.relative_to(ROOT))]
+               "-j", str(SIGNOFF_CORES), "--samples", "0", "--out", str(folder.relative_to(ROOT))]
     verdicts = read_sim_rows(folder, run_signoff(command, folder), " ".join(command))
     sections = [("Rows", verdict_section(verdicts, names))]
     failures = verdicts.failures()

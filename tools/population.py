@@ -1,7 +1,8 @@
 """Held tip over a large population of mismatch seeds, outside CI.
 
-Run as `python3 tools/population.py LABEL`. It runs the tip bench of signoff/sync_clamp.toml by
-`signoff sim ... --samples 100` at ss_cold and ff_hot and writes doc/population-LABEL.md.
+Run as `python3 tools/population.py LABEL [--cores N]`. It runs the tip bench of
+signoff/sync_clamp.toml by `signoff sim ... --samples 100` at ss_cold and ff_hot and writes
+doc/population-LABEL.md.
 """
 
 import argparse
@@ -23,7 +24,6 @@ CONFIG = "signoff/sync_clamp.toml"
 BENCH = "tip"
 CORNERS = ["ss_cold", "ff_hot"]
 SAMPLES = 100
-CORES = 4
 FIGURES = [("error_mv", "Held differential tip against the target", 5.0),
            ("cm_error_mv", "Common mode at the tip against VCM", 25.0)]
 
@@ -169,9 +169,9 @@ def document(label, command, source, results):
     return "\n".join(lines)
 
 
-def run_corner(corner, out):
+def run_corner(corner, out, cores):
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(SAMPLES),
-               "-j", str(CORES), "--out", str(out.relative_to(ROOT))]
+               "-j", str(cores), "--out", str(out.relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{corner}.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0:
@@ -183,12 +183,13 @@ def run_corner(corner, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/population.py")
     parser.add_argument("label", help="names the table, doc/population-LABEL.md")
+    parser.add_argument("--cores", type=int, default=4, help="ngspice runs at a time")
     args = parser.parse_args(argv)
     started = time.monotonic()
     out = ROOT / "build" / "population"
     try:
         source = commit()
-        results = {corner: run_corner(corner, out / corner) for corner in CORNERS}
+        results = {corner: run_corner(corner, out / corner, args.cores) for corner in CORNERS}
     except MeasurementError as error:
         print(f"population: {error}", file=sys.stderr)
         return 1
