@@ -14,7 +14,7 @@ xvideo cvbs_o sync video_source t0=16u level=0.5
 .ic v(outp)=1.185 v(outn)=1.375
 
 * the watchdog ramp 0.02 vdd above the auto-zero's start tap, so that a phase starts after
-* about 0.9 us and ends 8 us or more before the sync at every corner; the hold capacitors start
+* about 1.2 us and ends 8 us or more before the key at every corner; the hold capacitors start
 * on a nominal OTA's levels and the phase moves them to the sample's own
 .ic v(xdut.xkey.window_rc)=0 v(xdut.xkey.watch_rc)={0.77*vdd}
 .ic v(xdut.xcore.xota.cazp)=0.851 v(xdut.xcore.xota.cazn)=1.349

@@ -4,4 +4,4 @@ The tip bench must auto-zero before its one key, since the stored correction dep
 
 The cause is an operating point solved with the sample phase closed. The hold capacitors are then part of a high-gain loop, and the preset of a bistable latch pulls against it.
 
-The bench now presets the ramp at 0.77 of the supply, above the phase's start tap at 0.75, where the veto latch is forced and the sample phase is open. The phase starts about 0.9 us into the run through the ordinary path, and ends 6.6 us (tt) to 7.9 us (ss_cold) into it, so the sync at 16 us leaves the OTA at least 8 us to settle back. With this preset all 36 samples of tt, ss_cold and ff_hot converged.
+The bench now presets the ramp at 0.77 of the supply, above the phase's start tap at 0.75, where the veto latch is forced and the sample phase is open. The phase starts 1.1 to 1.4 us into the run through the ordinary path and its input phase ends at 5.6 us (ff_hot), 6.7 us (tt) and 8.1 us (ss_cold), so the key that the sync at 16 us starts comes at least 8.2 us later. With this preset all 36 samples of tt, ss_cold and ff_hot converged.
