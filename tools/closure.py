@@ -149,12 +149,28 @@ def crossing_checks():
             "watchdog_us": Check("us", limits=[budget("longer than a 64 us line, shorter than two 63.5 us lines",
                                                       64, SECOND_SYNC)]),
             "watchdog_margin_us": Check("us", limits=[budget("before the second missed sync", low=0)]),
+            "window_glitch_us": Check("us", limits=[budget("window span over the crossings", 1.0, 1.9)]),
+            "key_pulses": Check(limits=[budget("one KEY for each sync, undershoot and watchdog of the deck", 13, 13)]),
             "key_min_ns": Check("ns", limits=[budget("key_timing budget, no KEY shorter than 50 ns", low=50)]),
             "keyb_rise_ns": Check("ns", limits=[budget("key_timing budget, KEY to KEYB skew", -5, 5)]),
             "keyb_fall_ns": Check("ns", limits=[budget("key_timing budget, KEY to KEYB skew", -5, 5)]),
             "key_delay_ns": Check("ns"),
             "csync_delay_ns": Check("ns"),
+            "az_line_end_us": Check("us", limits=[budget("key_timing budget, AZ ends after the KEY rise", 12, 22)]),
+            "az_under_end_us": Check("us", limits=[budget("key_timing budget, AZ ends after the KEY rise", 12, 22)]),
+            "azi_after_az_ns": Check("ns", limits=[budget("AZI falls after AZ", low=20)]),
+            "azib_after_azb_ns": Check("ns", limits=[budget("AZI falls after AZ", low=20)]),
+            "az_in_key_ns": Check("ns", limits=[budget("key_timing budget, AZ never overlaps KEY", high=0)]),
+            "az_key_gap_ns": Check("ns", limits=[budget("KEY rises after AZ falls", low=0)]),
+            "az_veto_v": Check("V", limits=[budget("no AZ after a long undershoot key", high=0.5)]),
+            "az_before_good_v": Check("V", limits=[budget("no AZ before BIAS_GOOD", high=0.5)]),
+            "az_power_up_v": Check("V", limits=[budget("no AZ during the power-up key", high=0.5)]),
             "idd_ua": Check("uA", limits=[budget("key_timing budget", high=15)]),
+        },
+        "timing_preset": {
+            "rest_key_v": Check("V", limits=[budget("no KEY from the whole-IP benches' rest preset", high=0.5)]),
+            "preset_key_v": Check("V", limits=[budget("no KEY from the tip bench's preset", high=0.5)]),
+            "preset_az_end_us": Check("us"),
         },
     }
 
@@ -469,7 +485,8 @@ def header_agrees(corner):
         raise Fault(f"{path.relative_to(ROOT)} does not describe corner {corner['name']} of the configuration")
 
 
-BLOCK_DECKS = ["core_op", "core_autozero", "slice_filter", "slice_slicer", "slice_under", "timing_key"]
+BLOCK_DECKS = ["core_op", "core_autozero", "slice_filter", "slice_slicer", "slice_under", "timing_key",
+               "timing_preset"]
 BUDGETED_BENCHES = ["startup"]
 
 CROSSINGS_LEAD = """\

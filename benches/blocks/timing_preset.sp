@@ -1,6 +1,6 @@
 * key_timing from the preset states of the whole-IP benches, on the bias of the IP: at rest
-* just after a key, and at the start of an auto-zero phase
-* expects: rest_key_v rest_az_start_us rest_az_end_us preset_az_start_v preset_az_end_us preset_key_v
+* just after a key, and just before an auto-zero phase as the tip bench starts
+* expects: rest_key_v rest_az_start_us rest_az_end_us preset_az_start_us preset_az_end_us preset_key_v
 .include build/corners/tt.spice
 .include build/netlist/bias_gen.spice
 .include build/netlist/key_timing.spice
@@ -28,9 +28,10 @@ cazbb azb_b 0 50f
 cazib azi_b 0 50f
 cazibb azib_b 0 50f
 
-* the veto latch is bistable once WATCH_RC is past the start tap, so it is preset too
+* the tip bench's ramp lies above the start tap, where the veto latch is forced, so that the
+* phase starts through the ordinary path
 .ic v(xkeya.window_rc)=0 v(xkeya.watch_rc)={vdd}
-.ic v(xkeyb.window_rc)=0 v(xkeyb.watch_rc)={0.72*vdd} v(xkeyb.az_allow)={vdd}
+.ic v(xkeyb.window_rc)=0 v(xkeyb.watch_rc)={0.77*vdd}
 
 .control
 set num_threads=1
@@ -39,16 +40,17 @@ let half = {vdd} / 2
 meas tran rest_key_v max v(key_a)
 meas tran rest_az_on when v(az_a)=half rise=1
 meas tran rest_az_off when v(az_a)=half fall=1
-meas tran preset_az_start_v find v(az_b) at=0
+meas tran preset_az_on when v(az_b)=half rise=1
 meas tran preset_az_off when v(az_b)=half fall=1
 meas tran preset_key_v max v(key_b)
 let rest_az_start_us = rest_az_on * 1e6
 let rest_az_end_us = rest_az_off * 1e6
+let preset_az_start_us = preset_az_on * 1e6
 let preset_az_end_us = preset_az_off * 1e6
 echo "rest_key_v = $&rest_key_v"
 echo "rest_az_start_us = $&rest_az_start_us"
 echo "rest_az_end_us = $&rest_az_end_us"
-echo "preset_az_start_v = $&preset_az_start_v"
+echo "preset_az_start_us = $&preset_az_start_us"
 echo "preset_az_end_us = $&preset_az_end_us"
 echo "preset_key_v = $&preset_key_v"
 .endc
