@@ -285,6 +285,131 @@ review of the first cut, and one from the first ``make crossings`` on the repair
        window comparator had switched.
      - serious
      - FIRE's capacitor is 17 x 17 um, so TRIG ends only when ARMED falls after WIN
-       has risen, as for a sync.
+       has risen, as for a sync. The trigger latch of finding 28 now does this for every
+       trigger, and the capacitor is gone.
      - ``make crossings`` (shortest KEY and watchdog window of ``timing_key`` at every
        crossing, ``doc/crossings.md``)
+
+Review of the drawn core
+------------------------
+
+The signed-off design with its core drawn and extracted was read as netlists, layout and
+waveforms, with a mismatch decomposition by device group and operating points at the three
+corners. Its findings are numbered from 25, after the cases above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The main figure's margin was not shown. Twelve tip samples at ss_cold put 3 sigma
+       anywhere from 6.3 to 15.0 mV, and 100 seeds gave a mean of 1.42 mV and a sigma of
+       2.46 mV, so the stretch row's 5 mV was missed by a factor near two.
+     - serious
+     - The OTA is auto-zeroed once a line in its idle time. The held tip's 3 sigma of 12
+       samples is now 1.35 mV at worst (ff_hot), against 11.11 mV before.
+     - own row clamp_error_autozero (within 5 mV as 3 sigma of 12 samples, every
+       corner); ``make population``, whose tables before and after the auto-zero are
+       ``doc/population-before-auto-zero.md`` and ``doc/population-after-auto-zero.md``
+   * - 26
+     - 72% of the held tip's variance came from the OTA's CMC-driven sinks, whose gm is
+       2.5 times an input device's, with 1.3 mV sigma from the pairs and 0.8 mV from the
+       top sources.
+     - serious
+     - An auxiliary pair of an eighth of the main gm on each side, on a 2 pF hold
+       capacitor that stores the level which nulls the side's output current. It nulls
+       the auxiliary pairs' own offset too. Sigma on D after the auto-zero is 0.033 to
+       0.083 mV over the corners and crossings (40 seeds), against 2.5 to 2.7 mV without it.
+     - block bench ``core_autozero``; the planted fault autozero_phase_swap, caught by
+       clamp_error_autozero
+   * - 27
+     - The sinks sat 51 mV from triode at ff_hot, because a fixed I R set their vds while
+       their vdsat rose with the corner, and dm_loop_gain had 0.7 dB of margin.
+     - serious
+     - The NMOS cascode is biased from a replica at the sinks' current density plus a
+       fixed step. The smallest margin of the sinks, cascodes and top sources is 0.114 V
+       (after a +0.5 V step at ss_hot_high), and dm_loop_gain is 62.2 dB at ff_hot.
+     - ``core_op`` at every corner and crossing; row dm_loop_gain
+   * - 28
+     - Key gate race. TRIG ended when SYNC or FIRE went away, 7 ns before the window had
+       risen at ff, 3.6 V, -40 C with low passives, and KEYB came one inverter before KEY.
+     - serious
+     - TRIG is held on the window capacitor until ARMED falls after the window has
+       risen, and KEYB passes a pass gate and its driver, so both are two stages after
+       KEYX. KEY to KEYB skew is 0.1 ns at most, and a 20 ns SYNC glitch gives a whole
+       window.
+     - ``timing_key`` (window_glitch_us, key_min_ns, keyb_rise_ns, keyb_fall_ns) at
+       every corner and crossing
+   * - 29
+     - The CMFB's error amplifier had a gain of 16 to 21, set by a 4.7 Mohm resistor
+       whose note said that it was there for the operating point.
+     - minor
+     - The resistor is kept. The operating point converges without it, and it lowers
+       the common-mode loop's gain by 23 dB and keeps about 1 degree of phase margin at
+       ff_hot. Its note gives that purpose and the measured gain (18.4, 21.2 and 15.9).
+     - block bench ``cmfb_gain``; row cmfb_error; ``doc/notes/core-cmfb-feedback-resistor.md``
+   * - 30
+     - Area. 26% of the core's 203,730 um2 lay outside every part, and 27 of the 45
+       capacitor units were dummies.
+     - minor
+     - The coupling capacitors are a 4 by 5 array with a narrow dummy ring (25,066 um2,
+       against 63,909). The core is 195,020 um2 and is not yet compacted, which waits for
+       the whole IP's drawing.
+     - clamp_core's area in its analog configuration; the plan's 150,000 um2 is listed
+       in ``signoff/pending``
+   * - 31
+     - Drawn asymmetries. The P capacitor had 6 mirrored and 3 plain units and the N
+       capacitor 3 and 6, and the OTA's column band put OAP and OAN beside different nets.
+     - minor
+     - Rows ABABA, BABAB, BABAB, ABABA with five mirrored and five plain units in each
+       capacitor, and the band ordered P, axis, N. OAP and OAN are 272.1 and 272.4 fF in
+       clamp_ota. GSENSE couples 21.0 fF to OUTP against 11.6 fF from CVBS to OUTN, which
+       is left for the compaction.
+     - ``doc/notes/layout-drawn-core.md``
+   * - 32
+     - Substrate and latch-up at 125 C. Every guard ring was strapped on one side, the
+       capacitor array reached VSS through one tap, and the core had no ring.
+     - serious
+     - Guard rings strapped with metal 1 on three sides, a strapped tap ring under the
+       array's dummy ring, and a tap ring around clamp_core. The n-well ring between the
+       core and the timing cells comes with the whole IP's drawing.
+     - Magic's DRC with LU.2 and LU.3 in each drawn cell's configuration
+   * - 33
+     - The wiring between the core's parts was simulated only in the keyed settling row,
+       and it lowered cm_phase_margin at ff_hot from 56.96 to 56.70 degrees.
+     - minor
+     - clamp_core's one row is now the held tip after an auto-zero and a key on its flat
+       extraction (core_held_tip, 0.188 mV at ss_cold). The whole IP's own row comes with
+       its drawing.
+     - row core_held_tip of ``signoff/clamp_core.toml``
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's section beyond the specification was read once more by hand. Of its findings,
+the one below concerns the auto-zeroed OTA. The others concern the back-porch mode, which is
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - A DM loop gain of 66 dB cannot be had, because each output sees 18.8 Mohm of
+       common-mode sense, which caps the gain near 67 dB at tt and 64 dB at ff_hot.
+     - minor
+     - The gain budget stays at 60 dB, with the replica cascode for headroom. The
+       auto-zero does not need more, since OAP's shift between the phase and the key
+       leaves the shift over the loop gain (1.7 mV over 1700 at tt in the model).
+     - row dm_loop_gain (62.2 dB at ff_hot); ``core_op``
+
