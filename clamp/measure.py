@@ -24,9 +24,9 @@ class Pulse:
     end: float
 
 
-def read_table(path, names, scale="time"):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, over its
-    scale (time, the frequency of an ac run or the swept source of a dc run)."""
+def read_columns(path, allow_nan=False):
+    """Header and rows of an ngspice wrdata file written with wr_vecnames. A value that is not a
+    number fails, and so does a nan unless allow_nan, or an infinite value."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -34,9 +34,6 @@ def read_table(path, names, scale="time"):
     if len(lines) < 3:
         raise MeasurementError(f"{path}: no data")
     header = lines[0].split()
-    missing = [name for name in [scale, *names] if name not in header]
-    if missing:
-        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -48,9 +45,18 @@ def read_table(path, names, scale="time"):
         except ValueError:
             raise MeasurementError(f"{path}:{number}: not a number") from None
     data = np.array(rows)
-    if not np.all(np.isfinite(data)):
+    if np.any(np.isinf(data)) or (not allow_nan and np.any(np.isnan(data))):
         raise MeasurementError(f"{path}: a value is not finite")
+    return header, data
 
+
+def read_table(path, names, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, over its
+    scale (time, the frequency of an ac run or the swept source of a dc run)."""
+    header, data = read_columns(path)
+    missing = [name for name in [scale, *names] if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
     if np.any(np.diff(data[:, header.index(scale)]) < 0):
         raise MeasurementError(f"{path}: {scale} runs backwards")
     return {name: data[:, header.index(name)] for name in [scale, *names]}

@@ -127,32 +127,23 @@ def current_at(level, levels, currents):
 
 
 def noise_floor(path):
-    """Total rms noise of a .noise run and the rms of its sources whose density is finite, both
-    integrated over the run's band, with the names of the sources that are not finite.
+    """The rms noise of a .noise run as its spectrum gives it, the rms of its sources whose
+    density is finite, and the estimate, each integrated over the run's band, with the names of
+    the sources that are not finite everywhere.
 
     The table holds the output spectrum and every source's density in V/sqrt(Hz), each device's
     total beside its parts. ngspice writes nan for a source whose thermal density is negative,
-    as a fully-on nfet_g5v0d10v5 has, and keeps that source with its sign in the spectrum, so a
-    total below the floor is an estimate that such sources have lowered.
+    as a fully-on nfet_g5v0d10v5 has, and keeps that source with its sign in the spectrum, which
+    then lies below its finite sources, or is nan where the sum is negative. The estimate takes
+    at each frequency the larger of the spectrum and the finite sources, so a negative density
+    cannot lower it.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: no data")
-    header = lines[0].split()
+    header, data = measure.read_columns(path, allow_nan=True)
     if not header or header[0] != "frequency" or "onoise_spectrum" not in header:
         raise MeasurementError(f"{path}: no frequency or no onoise_spectrum column")
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise MeasurementError(f"{path}: not a number") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise MeasurementError(f"{path}: rows and header differ in length")
     frequency, spectrum = data[:, 0], data[:, header.index("onoise_spectrum")]
-    if not (np.all(np.isfinite(spectrum)) and np.all(np.diff(frequency) > 0)):
-        raise MeasurementError(f"{path}: the spectrum is not finite or the frequency does not rise")
+    if not np.all(np.diff(frequency) > 0):
+        raise MeasurementError(f"{path}: the frequency does not rise")
 
     # a device's total is the parent of its parts (NAME.id, NAME_thermal), so only leaves count
     sources = [name for name in header if name.startswith("onoise") and name != "onoise_spectrum"]
@@ -160,11 +151,12 @@ def noise_floor(path):
     leaves = [index for index, name in enumerate(header) if name in sources and name not in parents]
     if not leaves:
         raise MeasurementError(f"{path}: no noise sources")
-    finite = [index for index in leaves if np.all(np.isfinite(data[:, index]))]
-    skipped = [header[index] for index in leaves if index not in finite]
-    floor = np.trapezoid((data[:, finite] ** 2).sum(axis=1), frequency)
-    total = np.trapezoid(spectrum ** 2, frequency)
-    return float(np.sqrt(total)), float(np.sqrt(floor)), skipped
+    densities = data[:, leaves]
+    skipped = [header[index] for index, column in zip(leaves, densities.T) if not np.all(np.isfinite(column))]
+    finite = np.where(np.isfinite(densities), densities ** 2, 0.0).sum(axis=1)
+    given = np.where(np.isfinite(spectrum), spectrum ** 2, 0.0)
+    rms = [float(np.sqrt(np.trapezoid(density, frequency))) for density in (given, finite, np.maximum(given, finite))]
+    return (*rms, skipped)
 
 
 def block_parameters(space):
@@ -175,11 +167,8 @@ def block_parameters(space):
     key = printed_figures(space.simulate(DECKS / "key.sp"), ["window_s"])
     node = printed_figures(space.simulate(DECKS / "node.sp"), ["cap_p_f", "cap_n_f"])
     hold = printed_figures(space.simulate(DECKS / "hold.sp"), ["ref_p_a", "ref_n_a"])
-    noise = printed_figures(space.simulate(DECKS / "noise.sp"), ["noise_v"])
-    total, floor, _ = noise_floor(space.path("noise.txt"))
-    if total < floor * (1 - 1e-3) or noise["noise_v"] < floor * (1 - 1e-2):
-        raise MeasurementError(f"the noise estimate of {noise['noise_v']:.4g} V lies below its sources with a "
-                               f"finite density ({floor:.4g} V), so a negative density lowers it")
+    space.simulate(DECKS / "noise.sp")
+    _, _, noise, _ = noise_floor(space.path("noise.txt"))
     space.simulate(DECKS / "core.sp")
 
     sweep = measure.read_table(space.path("hold.txt"), ["into_p", "into_n"], scale="v-sweep")
@@ -216,7 +205,7 @@ def block_parameters(space):
         sync_amplitude=SYNC_AMPLITUDE,
         hold=model.effective_hold(key_end, np.mean(post.PORCH), np.mean(post.FLAT["tip"]),
                                   SYNC_AMPLITUDE, FLAT_STEP),
-        noise=noise["noise_v"],
+        noise=noise,
         temperature=float(os.environ["SIGNOFF_TEMP"]) + 273.15,
         az_ratio=balance["gain_balance"] / balance["gain_hold"],
         az_step_p=autozero["step_p_v"],

@@ -121,9 +121,10 @@ def test_noise_floor_of_finite_sources(tmp_path):
     columns = {"onoise.m.x1.msky130_fd_pr__nfet_g5v0d10v5": a, "onoise.m.x1.msky130_fd_pr__nfet_g5v0d10v5.id": a,
                "onoise_r.x2.rbody": b, "onoise_r.x2.rbody_thermal": b}
     path = noise_table(tmp_path / "noise.txt", columns, np.hypot(a, b))
-    total, floor, skipped = model_bench.noise_floor(path)
+    total, floor, estimate, skipped = model_bench.noise_floor(path)
     assert total == pytest.approx(np.sqrt(5e-16 * 1e6), rel=1e-6)
     assert floor == pytest.approx(total, rel=1e-6)
+    assert estimate == pytest.approx(total, rel=1e-6)
     assert skipped == []
 
 
@@ -132,10 +133,30 @@ def test_noise_floor_above_a_total_that_a_negative_density_lowers(tmp_path):
     columns = {"onoise_r.x2.rbody": b, "onoise.m.x1.msky130_fd_pr__nfet_g5v0d10v5.id": float("nan"),
                "onoise.m.x1.msky130_fd_pr__nfet_g5v0d10v5.rd": a}
     path = noise_table(tmp_path / "noise.txt", columns, np.sqrt(a * a + b * b - c * c))
-    total, floor, skipped = model_bench.noise_floor(path)
+    total, floor, estimate, skipped = model_bench.noise_floor(path)
     assert floor == pytest.approx(np.sqrt(5e-16 * 1e6), rel=1e-6)
     assert total == pytest.approx(np.sqrt(4e-16 * 1e6), rel=1e-6)
+    assert estimate == pytest.approx(floor, rel=1e-6)
     assert skipped == ["onoise.m.x1.msky130_fd_pr__nfet_g5v0d10v5.id"]
+
+
+def test_noise_estimate_where_the_spectrum_goes_negative(tmp_path):
+    # above 0.5 MHz the negative density exceeds the others and ngspice writes nan for the
+    # spectrum, so the estimate takes the finite sources there and the spectrum below
+    frequency = np.linspace(0, 1e6, 101)
+    b = 2e-8
+    path = noise_table(tmp_path / "noise.txt", {"onoise_r.x2.rbody": b,
+                                                "onoise.m.x1.msky130_fd_pr__nfet_g5v0d10v5.id": float("nan")}, 3e-8)
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row, f in zip(rows, frequency):
+        row[3] = "nan" if f > 0.5e6 else row[3]
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    total, floor, estimate, _ = model_bench.noise_floor(path)
+    assert total == pytest.approx(np.sqrt(9e-16 * 0.5e6 + 9e-16 * 0.5e4), rel=1e-3)
+    assert floor == pytest.approx(np.sqrt(4e-16 * 1e6), rel=1e-6)
+    assert estimate == pytest.approx(np.sqrt(9e-16 * 0.5e6 + 4e-16 * 0.5e6), rel=2e-2)
+    assert floor < estimate
 
 
 def test_noise_table_missing_or_garbled_fails(tmp_path):
@@ -153,5 +174,8 @@ def test_noise_table_missing_or_garbled_fails(tmp_path):
     with pytest.raises(MeasurementError):
         model_bench.noise_floor(path)
     path = noise_table(tmp_path / "noise.txt", {}, 1e-8)
+    with pytest.raises(MeasurementError):
+        model_bench.noise_floor(path)
+    path = noise_table(tmp_path / "noise.txt", {"onoise_r.x2.rbody": float("inf")}, 1e-8)
     with pytest.raises(MeasurementError):
         model_bench.noise_floor(path)
