@@ -12,7 +12,8 @@ vss VSS 0 0
 vdd_cmfb VDD VDDCMFB 0
 xbias IBOTA IBCMFB ib_slice ib_und ib_key bias_good VDD VSS bias_gen
 
-* both outputs driven together through 1 kohm, the OTA's sinks on CMC as the load
+* both outputs driven together through 1 kohm, the OTA's sinks on CMC as the load, its
+* auto-zero phases held low
 vcm_src vcm_src 0 1.1
 rcm vcm_src VCM 1k
 vout out_src 0 1.1
@@ -21,7 +22,7 @@ ron out_src OAN 1k
 xcmfb OAP OAN VCM CMC IBCMFB VDDCMFB VSS clamp_cmfb
 vtp VTP 0 0.85
 vtn VTN 0 1.35
-xota OAPX OANX OAPX OANX VTP VTN CMC IBOTA VDD VSS clamp_ota
+xota OAPX OANX OAPX OANX VTP VTN CMC VSS VDD VSS VDD IBOTA VDD VSS clamp_ota
 
 .control
 set num_threads=1
