@@ -109,8 +109,11 @@ The held tip is now almost all systematic: the model puts it at 0.80 to 1.19 mV,
 0.23 mV the slicer and detector loading the 1 kohm reference sources, 0.14 to 0.58 mV the
 settling left from the tip bench's 50 mV preset at the end of the window, and under 10 uV the
 auto-zero's own residual. Those terms were not reduced in this step. Over 100 mismatch seeds
-`make population` gives the held tip's statistics and one-sided tolerance bounds before and
-after the auto-zero, in doc/population-before-auto-zero.md and doc/population-after-auto-zero.md.
+at ss_cold and ff_hot, `make population` gives a sigma of 0.069 and 0.074 mV and one-sided
+tolerance bounds (99.87% of parts, 95% confidence) of 0.53 to 1.00 mV and 0.90 to 1.41 mV
+against 5 mV, on commit d72afde (doc/population-after-auto-zero.md). Before the auto-zero the
+same run gave a sigma of 2.46 and 2.20 mV and bounds of -7.0 to 9.9 mV and -5.7 to 9.5 mV, on
+commit e51db8a (doc/population-before-auto-zero.md).
 
 Three planted circuit faults are caught in the same run. With undershoot_degeneration (both
 degeneration resistors of the undershoot detector drawn a tenth as long) undershoot_threshold

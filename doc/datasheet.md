@@ -270,9 +270,10 @@ analysis and its devices are silent in transient.
 
 The stretch row clamp_error_stretch is met, and the project's own row clamp_error_autozero
 holds its limit. The held tip is now almost all systematic (the model's terms below), and its
-spread under mismatch is a sigma of about 0.06 mV. Over 100 seeds at ss_cold and ff_hot,
+spread under mismatch is a sigma of about 0.07 mV. Over 100 seeds at ss_cold and ff_hot,
 `make population` puts the one-sided tolerance bounds that cover 99.87% of parts with 95%
-confidence within the tables of doc/population-after-auto-zero.md. The stretch row sync_delay
+confidence at 0.53 to 1.00 mV and 0.90 to 1.41 mV, on commit d72afde
+(doc/population-after-auto-zero.md). The stretch row sync_delay
 is missed, and signoff/pending records the three attempts behind it. The sync delay includes
 that of the chroma filter, which keeps a blue bar off the slice.
 
@@ -312,12 +313,15 @@ read from the line. Droop is the leakage drift over 60 us on a white line. The l
 clamp noise is the rms differential noise of the held pair while the key is closed,
 integrated from the line rate to 1 GHz by .noise of the keyed core, which the switch freezes
 as it opens. It is an estimate, because ngspice has no periodic noise analysis. The kit gives a fully-on
-nfet_g5v0d10v5 a negative thermal density in .noise, which could lower the estimate. The noise
-testbench writes every source's density, and the model bench fails if the spectrum lies more
-than 0.1% below the sources whose density is finite, or the estimate more than 1%. At tt five
-sources have a negative density, and they lower the estimate by less than 0.001% (48.0555
-against 48.0556 uV, doc/notes/model-noise-negative-density.md). The kT/C of the two nodes is
-printed beside the estimate.
+nfet_g5v0d10v5 a negative thermal density in .noise, which would lower a total taken from the
+spectrum. The noise testbench therefore writes every source's density, and the estimate takes
+at each frequency the larger of the spectrum and the sum of the sources whose density is
+finite, so a negative density cannot lower it. At tt the two agree within 0.2% (47.41 against
+47.34 uV for ngspice's own integral). With the core extracted at ff, 3.6 V, -40 C and low
+passives the keyed switch's NMOS is such a device, and the spectrum there lies 2% below its
+finite sources and is nan above 50 MHz (doc/notes/model-noise-negative-density.md). The
+estimate leaves out the positive noise that those devices should make. The kT/C of the two
+nodes is printed beside it.
 
 The model bench (`python3 -m clamp.model_bench`, the command bench model of
 signoff/sync_clamp.toml) runs the block decks of `benches/model` at the corner through the
