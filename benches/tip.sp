@@ -26,6 +26,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 10n 36.5u 0 20n
-wrdata tip.txt v(sync) v(cvbs_o) v(outp) v(outn) v(xdut.key) v(csync) v(vdd) i(vsupply) v(vtp_o) v(vtn_o) v(vcm_o) v(xdut.az) v(xdut.azi) v(xdut.xcore.oap) v(xdut.xcore.oan)
+wrdata tip.txt v(sync) v(cvbs_o) v(outp) v(outn) v(xdut.key) v(csync) v(vdd) i(vsupply) v(vtp_o) v(vtn_o) v(vcm_o) v(xdut.azi) v(xdut.xcore.oap) v(xdut.xcore.oan)
 .endc
 .end

@@ -13,7 +13,7 @@ from clamp import measure
 from clamp.measure import MeasurementError
 
 COLUMNS = ["v(sync)", "v(cvbs_o)", "v(outp)", "v(outn)", "v(xdut.key)", "v(csync)",
-           "v(vdd)", "i(vsupply)", "v(vtp_o)", "v(vtn_o)", "v(vcm_o)", "v(xdut.az)", "v(xdut.azi)"]
+           "v(vdd)", "i(vsupply)", "v(vtp_o)", "v(vtn_o)", "v(vcm_o)", "v(xdut.azi)"]
 
 # the OTA's outputs, which the tip bench also writes for their shift between auto-zero and key
 OTA_COLUMNS = ["v(xdut.xcore.oap)", "v(xdut.xcore.oan)"]
@@ -66,7 +66,6 @@ class Run:
         csync_low = measure.pulses(self.t, table["v(csync)"], half, low=True)
         self.keys = [key for key in keys if key.start < judged_end]
         self.csync_low = [pulse for pulse in csync_low if pulse.start < judged_end]
-        self.az = measure.pulses(self.t, table["v(xdut.az)"], half)
         self.azi = measure.pulses(self.t, table["v(xdut.azi)"], half)
 
     def shifted(self, index, window):

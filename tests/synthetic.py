@@ -29,16 +29,14 @@ def logic(t, intervals, high=SUPPLY, rise=2e-9):
     return v
 
 
-def autozero_after(keys, delay=10e-6, length=6e-6, extend=30e-9):
-    """Sample and input phases that follow each key as key_timing gives them."""
-    az = [(start + delay, start + delay + length) for start, _ in keys]
-    return az, [(start - extend, end + extend) for start, end in az]
+def autozero_after(keys, delay=10e-6, length=6e-6):
+    """Auto-zero input phases that follow each key as key_timing gives them."""
+    return [(start + delay, start + delay + length) for start, _ in keys]
 
 
-def tip_autozero(lead, length=1.5e-6, extend=30e-9):
-    """The phases of a tip run that auto-zeroes first and ends the phase 0.2 us before the lead."""
-    sample = [(lead - 0.2e-6 - length, lead - 0.2e-6)]
-    return sample, [(start - extend, end + extend) for start, end in sample]
+def tip_autozero(lead, length=1.5e-6):
+    """The input phase of a tip run that auto-zeroes first and ends 0.2 us before the lead."""
+    return [(lead - 0.2e-6 - length, lead - 0.2e-6)]
 
 
 def table(duration, leads, flat=(), keys=(), csync=None, gain=0.86, tip=-0.5, cm_tip=1.1,
@@ -47,7 +45,7 @@ def table(duration, leads, flat=(), keys=(), csync=None, gain=0.86, tip=-0.5, cm
 
     flat: (start, end, level) pulses of luma above blanking, in absolute time. step: (time, volts)
     on the source, which the pair follows as a clamp that never keys again would. droop: V/s on D.
-    az: (sample, input) phase intervals, by default those that follow each key. ota: the OTA's
+    az: auto-zero input phase intervals, by default those that follow each key. ota: the OTA's
     differential output as a function of time, by default the target.
     """
     t = np.arange(0.0, duration, STEP)
@@ -68,7 +66,7 @@ def table(duration, leads, flat=(), keys=(), csync=None, gain=0.86, tip=-0.5, cm
 
     if csync is None:
         csync = [(lead, lead + 4.0e-6) for lead in leads]
-    sample, inputs = autozero_after(keys) if az is None else az
+    inputs = autozero_after(keys) if az is None else az
     ota_d = np.full_like(t, target[0] - target[1]) if ota is None else ota(t)
     columns = {
         "time": t,
@@ -83,7 +81,6 @@ def table(duration, leads, flat=(), keys=(), csync=None, gain=0.86, tip=-0.5, cm
         "v(vtp_o)": np.full_like(t, target[0]),
         "v(vtn_o)": np.full_like(t, target[1]),
         "v(vcm_o)": np.full_like(t, vcm),
-        "v(xdut.az)": logic(t, sample),
         "v(xdut.azi)": logic(t, inputs),
         "v(xdut.xcore.oap)": vcm + ota_d / 2,
         "v(xdut.xcore.oan)": vcm - ota_d / 2,

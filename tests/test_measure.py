@@ -195,16 +195,16 @@ def test_tip_shift_of_the_ota_output(tmp_path):
     from clamp import post
     from tests import synthetic
     lead = 12e-6
-    sample, inputs = synthetic.tip_autozero(lead)
+    inputs = synthetic.tip_autozero(lead)
     # the output sits 20 mV off the target while the phase samples, and returns after it
     def output(t):
-        return -0.5 + 0.02 * ((t > sample[0][0]) & (t < sample[0][1] + 0.1e-6))
+        return -0.5 + 0.02 * ((t > inputs[0][0]) & (t < inputs[0][1] + 0.1e-6))
     columns = synthetic.table(35e-6, [lead], flat=[(lead + 10.5e-6, lead + 22e-6, 0.5)],
-                              keys=[(lead + 0.15e-6, lead + 1.55e-6)], az=(sample, inputs), ota=output)
+                              keys=[(lead + 0.15e-6, lead + 1.55e-6)], az=inputs, ota=output)
     synthetic.write(tmp_path / "tip.txt", columns)
     assert post.figures("tip", tmp_path)["az_shift_mv"] == pytest.approx(-20.0, abs=0.1)
     late = synthetic.table(35e-6, [lead], flat=[(lead + 10.5e-6, lead + 22e-6, 0.5)],
-                           keys=[(lead + 0.15e-6, lead + 1.55e-6)], az=([(20e-6, 24e-6)], [(20e-6, 24e-6)]))
+                           keys=[(lead + 0.15e-6, lead + 1.55e-6)], az=[(20e-6, 24e-6)])
     synthetic.write(tmp_path / "tip.txt", late)
     with pytest.raises(measure.MeasurementError, match="before the key"):
         post.figures("tip", tmp_path)

@@ -103,8 +103,8 @@ def test_vertical_interval_locked(tmp_path):
                                      "csync_lead_ns": 100.0, "csync_trail_ns": 100.0,
                                      "az_phases": 6, "az_overlaps": 0}, abs=2)
     # each phase starts 10 us after its key and lasts 6 us, so the half-line spacing of the
-    # equalizing pulses leaves 32 - 16 us less the phase's 30 ns extension before the next key
-    assert gap == pytest.approx(16.0 - 0.03, abs=0.01)
+    # equalizing pulses leaves 32 - 16 us before the next key
+    assert gap == pytest.approx(16.0, abs=0.01)
 
 
 def test_vertical_interval_faults(tmp_path):
@@ -159,7 +159,7 @@ def test_vertical_auto_zero_over_a_key(tmp_path):
     # a phase that runs 20 us into the next equalizing pulse's key, and none at all
     keys = keys_for([lead for lead, _ in PULSES])
     csync = [(lead + 100e-9, lead + width + 100e-9) for lead, width in PULSES]
-    sample, inputs = synthetic.autozero_after(keys)
+    inputs = synthetic.autozero_after(keys)
     inputs[0] = (inputs[0][0], keys[1][0] + 0.5e-6)
     columns = vertical_columns(PULSES, keys, csync)
     columns["v(xdut.azi)"] = synthetic.logic(columns["time"], inputs)

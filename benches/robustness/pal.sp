@@ -20,6 +20,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 10n 257.5u 0 20n
-wrdata pal.txt v(sync) v(cvbs_o) v(outp) v(outn) v(xdut.key) v(csync) v(vdd) i(vsupply) v(vtp_o) v(vtn_o) v(vcm_o) v(xdut.az) v(xdut.azi)
+wrdata pal.txt v(sync) v(cvbs_o) v(outp) v(outn) v(xdut.key) v(csync) v(vdd) i(vsupply) v(vtp_o) v(vtn_o) v(vcm_o) v(xdut.azi)
 .endc
 .end

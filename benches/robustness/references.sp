@@ -20,13 +20,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 10n 25u 0 20n
-wrdata references.txt v(sync) v(cvbs_o) v(outp) v(outn) v(xdut.key) v(csync) v(vdd) i(vsupply) v(vtp_o) v(vtn_o) v(vcm_o) v(xdut.az) v(xdut.azi)
+wrdata references.txt v(sync) v(cvbs_o) v(outp) v(outn) v(xdut.key) v(csync) v(vdd) i(vsupply) v(vtp_o) v(vtn_o) v(vcm_o) v(xdut.azi)
 
 * the fixture's reference resistors, stiff for the second run
 alter rtp = 1
 alter rtn = 1
 alter rcm = 1
 tran 10n 25u 0 20n
-wrdata references_stiff.txt v(sync) v(cvbs_o) v(outp) v(outn) v(xdut.key) v(csync) v(vdd) i(vsupply) v(vtp_o) v(vtn_o) v(vcm_o) v(xdut.az) v(xdut.azi)
+wrdata references_stiff.txt v(sync) v(cvbs_o) v(outp) v(outn) v(xdut.key) v(csync) v(vdd) i(vsupply) v(vtp_o) v(vtn_o) v(vcm_o) v(xdut.azi)
 .endc
 .end

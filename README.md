@@ -196,6 +196,6 @@ the cells' netlists have not changed since, and this CI run passed each of them 
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the Magic script that draws the core, and the KLayout scripts that split and render it |
 | runs/ | the crossings and robustness configurations, kept out of signoff/ so that CI does not run them |
-| tools/ | corner headers, the crossings and robustness runner, the block-figure check, and the datasheet's plots and tables |
+| tools/ | corner headers, the crossings and robustness runner, the block-figure check with the block budgets, the population run, and the datasheet's plots and tables |
 | tests/ | the project's tests, their cases, and the planted faults in tests/faults |
 | doc/ | datasheet and its plots, design review, design notes, the crossings and robustness tables and the layout plot |
