@@ -61,7 +61,8 @@ doc/notes/core-ota-autozero.md and doc/notes/timing-auto-zero-phases.md).
 
 ## Results
 
-The figures below are from one `signoff run signoff/sync_clamp.toml -j 7` on commit 518fe57.
+The figures below are from one `signoff run signoff/sync_clamp.toml -j 7` on commit 518fe57,
+and the CI run on commit 422df0a below gave the same figures for every row.
 The four parts of the core (coupling_cap, clamp_ota, clamp_cmfb, clamp_switch) are simulated
 from their extracted layouts, drawn by `layout/clamp_core.tcl` (each run's `cells.spice` holds
 the extracted subcircuits); bias_gen, chroma_filter, sync_slicer, undershoot_detector and
@@ -178,12 +179,14 @@ Each of these commands does its own set-up on a fresh machine:
 | `make datasheet DATASHEET_COMMIT=C` | writes the characteristics tables of doc/datasheet.md from the figures of a sign-off run on commit C, by default build/signoff/sync_clamp/spec/values.csv |
 
 `make check` is the test command, and `.ci/run` runs it. A whole `.ci/run` in a fresh clone
-with an empty HOME took 14 min 14 s of wall time on this machine's 8 cores, on commit
-eaa44c1. It ended with exit status 0: 131 tests passed, SIGNOFF PASS for each of the five drawn
-cells and for sync_clamp, both planted faults of sync_clamp and the layout fault of clamp_core
-caught, and sync_clamp's figures identical to those of the run on commit 3bfe874 given above.
-The tables of the drawn cells' configurations above are from the earlier run on commit ed0cc18;
-the cells' netlists have not changed since, and this CI run passed each of them again.
+with an empty HOME took 13 min 35 s of wall time on this machine's 8 cores, on commit 422df0a,
+and 3553 s of CPU time (user and system, from `/usr/bin/time -v`), so a machine with 2 cores
+should need about 30 to 35 minutes. It ended with exit status 0: 152 tests passed, SIGNOFF
+PASS for each of the five drawn cells and for sync_clamp, the three planted faults of
+sync_clamp and the layout fault of clamp_core caught, and sync_clamp's values.csv identical to
+that of the run on commit 518fe57 given above. In a clone with nothing beside it, signoff
+finds no ../shared/lock and marks its lock check not applicable. The commits after 422df0a
+change only the README and the datasheet.
 
 ## Layout of the sources
 
